@@ -1,0 +1,44 @@
+************************************************************************
+* qs_and2_sabl_1 : plain SABL AND/NAND (sense-amplifier based logic)
+* Hand-written schematic netlist (never derived from the layout).
+*
+* Dual-rail inputs A/A_N, B/B_N are low while CLK is low (precharge).
+* CLK low : Z and ZN precharged high, Y = Y_N = 0.
+* CLK high: the DPDN discharges D (A&B) or DN (!(A&B)); the sense
+*           amplifier pulls Z or ZN low and Y (AND) or Y_N (NAND) rises.
+*
+* DPDN (every path two NMOS in series, dummies gated by A and A_N):
+*   D  -A-   n1 -B-     F      (AND)
+*   DN -A_N- n1                (!A & B  shares B)
+*   DN -B_N- n2 -A|A_N- F      (!B, dummy pair keeps depth two)
+* n1 and n2 are the inner nodes whose precharge voltage carries the
+* memory effect; the switched forms equalise them.
+* Widths in um; L = 0.13 um everywhere (Gat.a1 / Gat.a2).
+************************************************************************
+.SUBCKT qs_and2_sabl_1 A A_N B B_N CLK Y Y_N VDD VSS
+*.PININFO A:I A_N:I B:I B_N:I CLK:I Y:O Y_N:O VDD:B VSS:B
+* precharge PMOS on the sense nodes
+MP0 Z CLK VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
+MP1 ZN CLK VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
+* cross-coupled inverter pair
+MP2 Z ZN VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
+MP3 ZN Z VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
+MN0 Z ZN D VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MN1 ZN Z DN VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+* always-on NMOS between the two DPDN outputs
+MN2 D VDD DN VSS sg13_lv_nmos m=1 w=0.15u l=0.13u ng=1
+* DPDN
+MN3 D A n1 VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MN4 n1 B F VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MN5 DN A_N n1 VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MN6 DN B_N n2 VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MN7 n2 A F VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MN8 n2 A_N F VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+* clocked foot
+MN9 F CLK VSS VSS sg13_lv_nmos m=1 w=1.00u l=0.13u ng=1
+* output inverters (Y = AND from Z, Y_N = NAND from ZN)
+MP4 Y Z VDD VDD sg13_lv_pmos m=1 w=0.80u l=0.13u ng=1
+MN10 Y Z VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MP5 Y_N ZN VDD VDD sg13_lv_pmos m=1 w=0.80u l=0.13u ng=1
+MN11 Y_N ZN VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+.ENDS
