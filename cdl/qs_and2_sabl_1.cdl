@@ -26,7 +26,7 @@ MP3 ZN Z VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
 MN0 Z ZN D VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
 MN1 ZN Z DN VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
 * always-on NMOS between the two DPDN outputs
-MN2 D VDD DN VSS sg13_lv_nmos m=1 w=0.15u l=0.13u ng=1
+MN2 D VDD DN VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
 * DPDN
 MN3 D A n1 VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
 MN4 n1 B F VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
