@@ -1,0 +1,28 @@
+"""LVS with the kit's own deck (run_lvs.py) against the hand-written CDL."""
+import subprocess
+import sys
+from pathlib import Path
+
+from qs import paths
+
+
+def run(gds, cdl, topcell, run_dir):
+    """Run the kit's LVS; return (match, report text)."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    cmd = [paths.PYTHON_EXE, str(paths.LVS_SCRIPT), f"--layout={gds}", f"--netlist={cdl}",
+           f"--topcell={topcell}", f"--run_dir={run_dir}"]
+    p = subprocess.run(cmd, capture_output=True, text=True)
+    text = p.stdout + p.stderr
+    (run_dir / "run_lvs.out").write_text(text)
+    if not (run_dir / f"{topcell}.lvsdb").is_file():
+        raise RuntimeError(f"LVS did not run (exit {p.returncode}); see {run_dir}/run_lvs.out")
+    match = "Netlists match" in text and "don't match" not in text and p.returncode == 0
+    return match, text
+
+
+if __name__ == "__main__":
+    cell = sys.argv[1]
+    ok, _ = run(paths.BUILD / "gds" / f"{cell}.gds", paths.CDL / f"{cell}.cdl", cell, paths.build("lvs", cell))
+    print(f"{cell}: {'match' if ok else 'MISMATCH'}")
+    sys.exit(0 if ok else 1)
