@@ -26,3 +26,44 @@ def kit():
 def pytest_generate_tests(metafunc):
     if "cell" in metafunc.fixturenames:
         metafunc.parametrize("cell", NAMES)
+
+
+# Sign-off order (CI order): build, checks on the central cell, then views and arcs.
+STEPS = ["rules", "gds", "drc", "lvs", "pex", "function", "memory", "lef", "liberty",
+         "verilog", "sta", "arc", "kitxor", "damage"]
+
+
+def _step(item):
+    name = Path(str(item.fspath)).stem.replace("test_", "")
+    return name if name in STEPS else "other"
+
+
+def pytest_collection_modifyitems(items):
+    order = {s: i for i, s in enumerate(STEPS)}
+    items.sort(key=lambda it: order.get(_step(it), len(STEPS)))
+
+
+_RESULTS = {}
+
+
+def pytest_runtest_logreport(report):
+    if report.when == "call" or report.outcome != "passed":
+        item_cell = next((c for c in NAMES if f"[{c}" in report.nodeid or f"-{c}" in report.nodeid), "all")
+        key = (item_cell, Path(report.fspath).stem.replace("test_", ""))
+        prev = _RESULTS.get(key, "pass")
+        now = {"passed": "pass", "failed": "FAIL", "skipped": "nokit"}[report.outcome]
+        _RESULTS[key] = "FAIL" if "FAIL" in (prev, now) else (now if now != "pass" else prev)
+
+
+def pytest_sessionfinish(session, exitstatus):
+    """A short cell x step table of the run, for .ci/run to print."""
+    if not _RESULTS:
+        return
+    cells = sorted({c for c, _ in _RESULTS})
+    steps = [s for s in STEPS + ["other"] if any(k[1] == s for k in _RESULTS)]
+    lines = ["| cell | " + " | ".join(steps) + " |", "|---" * (len(steps) + 1) + "|"]
+    for c in cells:
+        lines.append(f"| {c} | " + " | ".join(_RESULTS.get((c, s), "") for s in steps) + " |")
+    out = paths.BUILD / "signoff_summary.md"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")

@@ -139,6 +139,7 @@ class SliceCell:
                         self.width, fixed, pins=pins, pin_length=draw.snap_up(R["Mn_d"] / R["Mn_a"]))
         nets = {n: t for n, t in terms.items() if len(t) > 1 or n in pins}
         self.order = router.route(nets)
+        self.router = router
         self._draw_routes(cv, router)
         self._place_pins(cv, router)
         bridge_same_net(cv, fixed, router, self.hp)

@@ -10,14 +10,17 @@ def run(gds, cdl, topcell, run_dir):
     """Run the kit's LVS; return (match, report text)."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
+    for old in run_dir.glob("*.lvsdb"):
+        old.unlink()
     cmd = [paths.PYTHON_EXE, str(paths.LVS_SCRIPT), f"--layout={gds}", f"--netlist={cdl}",
            f"--topcell={topcell}", f"--run_dir={run_dir}"]
     p = subprocess.run(cmd, capture_output=True, text=True)
     text = p.stdout + p.stderr
     (run_dir / "run_lvs.out").write_text(text)
-    if not (run_dir / f"{topcell}.lvsdb").is_file():
+    if not list(run_dir.glob("*.lvsdb")):
         raise RuntimeError(f"LVS did not run (exit {p.returncode}); see {run_dir}/run_lvs.out")
-    match = "Netlists match" in text and "don't match" not in text and p.returncode == 0
+    # run_lvs.py exits 0 either way; its verdict is in the report
+    match = "Congratulations! Netlists match" in text and "don't match" not in text
     return match, text
 
 

@@ -15,13 +15,14 @@ import klayout.db as db
 
 from qs import paths
 from qs.cells import CELLS, NAMES
+from qs.rules import LAYERS, SITE as SITE_WIDTH, SLICE_H
 
 SITE = "qs_slice"
-SITE_W, SITE_H = 0.48, 7.56
+SITE_W, SITE_H = SITE_WIDTH, SLICE_H
 # LEF name -> GDS layer number; drawing/pin/text datatypes are the kit's.
-METALS = {"Metal1": 8, "Metal2": 10, "Metal3": 30}
-DRAWING, PIN, TEXT = 0, 2, 25
-BOUNDARY = (189, 0)
+METALS = {m: LAYERS[f"{m}.drawing"][0] for m in ("Metal1", "Metal2", "Metal3")}
+DRAWING, PIN, TEXT = (LAYERS[f"Metal1.{p}"][1] for p in ("drawing", "pin", "text"))
+BOUNDARY = LAYERS["prBoundary.drawing"]
 LEF_FILE = paths.LEF / "quiet_slice.lef"
 SITE_FILE = paths.LEF / "qs_slice_site.lef"
 DIRECTION = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}

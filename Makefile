@@ -1,0 +1,39 @@
+# quiet-slice: rules -> cells -> views -> sign-off -> reports
+#   make signoff   build every cell and every view, sign them all off (the main job)
+#   make test      build what the tests need and run them (what CI runs)
+PY      ?= python3
+PYTEST  ?= $(PY) -m pytest
+export PYTHONPATH := $(CURDIR)
+export OMP_NUM_THREADS := 1
+
+.PHONY: setup gds pex lef lib verilog views signoff test clean
+
+setup:
+	$(PY) -m pip install --quiet -r requirements.txt
+
+gds:
+	$(PY) -m qs.views.gds
+
+pex: gds
+	$(PY) -m qs.signoff.pex
+
+lef: gds
+	$(PY) -m qs.views.lef
+
+lib: pex
+	$(PY) -m qs.views.liberty
+
+verilog: lib
+	$(PY) -m qs.views.verilog
+
+# rewrite the committed views (lef/, lib/, verilog/) from the layout
+views: lef lib verilog
+
+signoff: setup views
+	$(PYTEST) -q tests
+
+test: setup pex
+	$(PYTEST) -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,120 @@
+"""Damaged copies of a built cell, each of which one sign-off check must catch.
+
+Every function reads build/gds/<cell>.gds, damages a copy and writes it to
+build/damage/<cell>/<name>.gds (top cell name unchanged).
+"""
+import klayout.db as db
+
+from qs import paths
+from qs.rules import LAYERS, RULES as R
+from qs.route import M1
+
+
+def _load(cell):
+    ly = db.Layout()
+    ly.read(str(paths.BUILD / "gds" / f"{cell}.gds"))
+    return ly, ly.cell(cell)
+
+
+def _save(ly, cell, name):
+    out = paths.build("damage", cell) / f"{name}.gds"
+    ly.write(str(out))
+    return out
+
+
+def _layer(ly, name):
+    return ly.layer(*LAYERS[name])
+
+
+def spacing_cut(cell):
+    """Move one Metal1 stub towards its neighbour until their gap is below M1.b."""
+    ly, top = _load(cell)
+    li = _layer(ly, "Metal1.drawing")
+    boxes = sorted((s for s in top.shapes(li).each() if s.is_box()), key=lambda s: (s.box.left, s.box.bottom))
+    cut = int(round(R["M1_b"] / ly.dbu)) - int(round(R["grid"] / ly.dbu))
+    for s in boxes:
+        b = s.box
+        if b.height() < 2 * b.width():
+            continue
+        for o in boxes:
+            ob = o.box
+            gap = ob.left - b.right
+            overlap = min(b.top, ob.top) - max(b.bottom, ob.bottom)
+            if o is not s and 0 < gap <= 2 * cut and overlap > 0:
+                s.box = b.moved(gap - cut, 0)
+                return _save(ly, cell, "spacing_cut")
+    raise RuntimeError("no Metal1 stub with a neighbour to move")
+
+
+def contact_removed(cell):
+    """Remove the only contact of one diffusion node (Activ between gates)."""
+    ly, top = _load(cell)
+    act = db.Region(top.shapes(_layer(ly, "Activ.drawing")))
+    poly = db.Region(top.shapes(_layer(ly, "GatPoly.drawing")))
+    cli = _layer(ly, "Cont.drawing")
+    conts = list(top.shapes(cli).each())
+    for island in sorted((act - poly).each(), key=lambda p: (p.bbox().left, p.bbox().bottom)):
+        inside = [c for c in conts if island.bbox().contains(c.box.center()) and
+                  db.Region(island).interacting(db.Region(c.box)).count()]
+        if len(inside) == 1:
+            top.shapes(cli).erase(inside[0])
+            return _save(ly, cell, "contact_removed")
+    raise RuntimeError("no diffusion node with a single contact")
+
+
+def rails_swapped(cell, a="A", b="A_N"):
+    """Swap the pin labels of the two rails of one dual-rail input."""
+    ly, top = _load(cell)
+    li = _layer(ly, "Metal3.text")
+    names = {a: b, b: a}
+    for s in top.shapes(li).each():
+        if s.is_text() and s.text.string in names:
+            t = s.text
+            t.string = names[t.string]
+            s.text = t
+    return _save(ly, cell, f"{a}_{b}_swapped")
+
+
+def node_cut(cell, net="n1"):
+    """Cut a labelled inner node: remove every Via1 the router placed on it."""
+    from qs.views.gds import generate
+    _, sc = generate(cell)
+    vias = [shape for lay, shape, n in sc.router.shapes if lay == "via1" and n == net]
+    wires = [shape for lay, shape, n in sc.router.shapes if lay == M1 and n == net]
+    if not vias and not wires:
+        raise RuntimeError(f"{net} has no routed connection to cut")
+    ly, top = _load(cell)
+    li = _layer(ly, "Via1.drawing")
+    for s in list(top.shapes(li).each()):
+        c = s.box.center()
+        if any(abs(c.x * ly.dbu - x) < 1e-6 and abs(c.y * ly.dbu - y) < 1e-6 for x, y in vias):
+            top.shapes(li).erase(s)
+    return _save(ly, cell, f"{net}_cut")
+
+
+def lef_pin_moved(cell, pin="A"):
+    """A copy of the committed LEF with the first RECT of one pin moved one site to the right."""
+    import re
+    from qs.rules import SITE
+    text = (paths.LEF / "quiet_slice.lef").read_text()
+    macro = text.index(f"MACRO {cell}\n")
+    start = text.index(f"  PIN {pin}\n", macro)
+    m = re.compile(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;").search(text, start)
+    x1, y1, x2, y2 = map(float, m.groups())
+    moved = f"RECT {x1 + SITE:.3f} {y1:.3f} {x2 + SITE:.3f} {y2:.3f} ;"
+    out = paths.build("damage", cell) / "pin_moved.lef"
+    out.write_text(text[:m.start()] + moved + text[m.end():])
+    return out
+
+
+def liberty_delay_halved(lib_path):
+    """A copy of a Liberty file with the first value of the first cell_rise table halved."""
+    import re
+    text = lib_path.read_text()
+    t = text.index("cell_rise")
+    v = text.index("values", t)
+    m = re.compile(r"[-+]?\d*\.\d+(?:[eE][-+]?\d+)?|\d+").search(text, text.index('"', v))
+    half = f"{float(m.group()) / 2:.6g}"
+    out = paths.build("damage") / f"halved_{lib_path.name}"
+    out.write_text(text[:m.start()] + half + text[m.end():])
+    return out
