@@ -29,7 +29,10 @@ verilog: lib
 # rewrite the committed views (lef/, lib/, verilog/) from the layout
 views: lef lib verilog
 
+# README's cell table from the memory-effect bench, then every check
 signoff: setup views
+	$(PYTEST) -q tests/test_memory.py
+	$(PY) -m qs.report
 	$(PYTEST) -q tests
 
 test: setup pex
