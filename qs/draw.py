@@ -148,7 +148,6 @@ def mos_chain(cv, items, xs, widths, edge, p_type, pads):
     """
     sgn = -1 if p_type else 1
     dh = diff_half()
-    hp = xs[1] - xs[0]
     terms = []
     dev_w = {i: widths[items[i][1]] for i in range(len(items)) if items[i][0] == "g"}
     for i, (kind, what) in enumerate(items):
@@ -164,13 +163,11 @@ def mos_chain(cv, items, xs, widths, edge, p_type, pads):
             cv.box("Activ.drawing", left, edge, right, far)
             pad = pads[what]
             ga = R["Gat_a"] / 2
-            end = far + sgn * R["Gat_c"]
             lo, hi = sorted((edge - sgn * R["Gat_c"], far + sgn * R["Gat_c"]))
             lo, hi = min(lo, pad), max(hi, pad)
             cv.box("GatPoly.drawing", x - ga, lo, x + ga, hi)
             y0, y1 = poly_contact(cv, x, pad)
             terms.append((what, "gate", x, y0, y1))
-            del end
         else:
             ws = [dev_w[j] for j in (i - 1, i + 1) if j in dev_w]
             w = min(ws)

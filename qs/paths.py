@@ -32,7 +32,7 @@ def tool(name):
 def has_kit():
     """True when the kit and the tools that sign off against it are installed."""
     return (DRC_SCRIPT.is_file() and LVS_SCRIPT.is_file() and SPICEINIT.is_file()
-            and all(tool(t) for t in ("ngspice", "magic")))
+            and all(tool(t) for t in ("ngspice", "magic", "iverilog", "vvp", "sta")))
 
 
 def build(*parts):

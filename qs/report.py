@@ -5,7 +5,6 @@ tests/test_report.py requires the committed README to carry the same figures.
 """
 import json
 import re
-import sys
 
 import klayout.db as db
 

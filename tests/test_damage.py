@@ -7,7 +7,7 @@ import pytest
 from qs import paths
 from qs.signoff import damage, drc, lvs, pex
 from qs.signoff.function import check_function
-from qs.views import lef
+from qs.views import lef, liberty
 
 
 def gds(cell):
@@ -45,3 +45,10 @@ def test_damage_caught_by_lvs_and_function(kit, cell, name):
 def test_lef_pin_moved_caught(cell):
     moved = damage.lef_pin_moved(cell)
     assert lef.check_lef(moved, gds(cell), cell), "LEF check missed a pin moved off its shape"
+
+
+@pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C"])
+def test_liberty_delay_halved_caught(corner):
+    lib = paths.LIB / f"quiet_slice_{corner}.lib"
+    diffs = liberty.compare(lib, damage.liberty_delay_halved(lib))
+    assert len(diffs) == 1 and "cell_rise" in diffs[0], f"Liberty check missed a halved delay: {diffs}"

@@ -144,7 +144,7 @@ class SliceCell:
         self._place_pins(cv, router)
         bridge_same_net(cv, fixed, router, self.hp)
         for n in self.spec.get("labels", []):
-            x, y0, y1 = next((r[0] + r[2]) / 2, ) if False else self._label_spot(fixed, n)
+            x, y0, y1 = self._label_spot(fixed, n)
             draw.label(cv, "Metal1", n, x, draw.snap_grid((y0 + y1) / 2))
         fix_min_area(cv)
         return cv.cell

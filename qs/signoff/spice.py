@@ -5,7 +5,6 @@ through here so that corners, model cards and threading are set in one place.
 """
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -72,7 +71,9 @@ def run(deck, run_dir, name="deck"):
     """Run one batch ngspice job in run_dir; return (stdout, measures dict)."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(paths.SPICEINIT, run_dir / ".spiceinit")
+    # the kit's .spiceinit, plus one thread per run (runs are parallel, not threads)
+    init = paths.SPICEINIT.read_text() + "\nset num_threads=1\n"
+    (run_dir / ".spiceinit").write_text(init)
     sp = run_dir / f"{name}.sp"
     sp.write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(paths.PDK_ROOT),
