@@ -68,6 +68,11 @@ def order_ports(text, cell):
 
 
 def main(argv):
+    from qs import paths
+    if not paths.has_kit():
+        # the tests then report nokit themselves (a failure in CI)
+        print("nokit: no extraction without the kit and Magic")
+        return 0
     cells = argv or NAMES
     bad = 0
     for cell in cells:
