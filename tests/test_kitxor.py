@@ -6,7 +6,7 @@ from qs import paths
 from qs.signoff import kitxor
 
 
-def test_no_kit_cell_equal(cell):
+def test_no_kit_cell_equal(kit, cell):
     gds = paths.BUILD / "gds" / f"{cell}.gds"
     if not gds.is_file():
         pytest.fail(f"{gds} missing: draw the layout of {cell} first")
@@ -30,7 +30,7 @@ def copy_kit_cell(kit_name, new_name, path, shift=(0, 0), drop_one_m1=False):
     return path
 
 
-def test_kitxor_can_fail():
+def test_kitxor_can_fail(kit):
     if not paths.STDCELL_GDS.is_file():
         pytest.skip("nokit")
     d = paths.build("kitxor_selftest")

@@ -96,7 +96,7 @@ def openroad_read(tmp_path, lef_path):
     return p.returncode, p.stdout + p.stderr
 
 
-def test_openroad_reads_lef(tmp_path):
+def test_openroad_reads_lef(kit, tmp_path):
     if not paths.tool("openroad"):
         if os.environ.get("CI", "").lower() == "true":
             pytest.fail("openroad missing in CI")
