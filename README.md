@@ -43,6 +43,18 @@ pairs; NED = (Emax - Emin) / Emax. Full table: reports/memory_effect.md.
 - Inner DPDN nodes are labelled `n1`, `n2` and keep their names through LVS
   and extraction.
 
+## Timing views
+
+`lib/quiet_slice_typ_1p20V_25C.lib` and `lib/quiet_slice_slow_1p08V_125C.lib`
+are characterised from the extracted netlist (5 slews x 5 loads, the kit's
+axes). To STA an SABL gate is combinational: CLK carries no `clock`
+attribute, so a path from a flip-flop runs through it. CLK -> Y / Y_N are
+positive-unate arcs (rise = evaluation with the rails waiting, fall =
+precharge); each data rail -> the outputs it can raise is a positive-unate
+rise arc (the rail arriving last, as in a cascaded SABL chain). Details at
+the top of `qs/views/liberty.py`. `verilog/` models take their `specify`
+delays from the typical file.
+
 ## How a cell is made
 
 rules -> cells -> views -> sign-off -> reports:
