@@ -3,12 +3,12 @@ the Liberty table values they name, and they compile and behave in Icarus."""
 import itertools
 import re
 import shutil
-import subprocess
 
 import pytest
 
 from qs import paths
 from qs.cells import CELLS
+from qs.signoff import icarus
 from qs.views import liberty, verilog
 
 SPEC = re.compile(r"\((\w+) => (\w+)\) = \(([\d.]+), ([\d.]+)\);\s*//\s*"
@@ -76,7 +76,7 @@ def test_icarus(cell):
     run = paths.build("verilog_sim", cell)
     body = "".join(f"    #{b - a:.3f} {p} = {v};\n" for (a, _, _), (b, p, v) in
                    zip([(0, None, None)] + sorted(events)[:-1], sorted(events)))
-    (run / "tb.v").write_text(
+    tb = (
         "`timescale 1ns/1ps\nmodule tb;\n"
         f"  reg {', '.join(rails + [clk])};\n  wire {yt}, {yf};\n"
         f"  {cell} dut(" + ", ".join(f".{p}({p})" for p in rails + [clk, yt, yf]) + ");\n"
@@ -84,13 +84,10 @@ def test_icarus(cell):
         f"  always @({yf}) $display(\"E %.3f {yf} %b\", $realtime, {yf});\n"
         "  initial begin\n    " + " ".join(f"{p} = 0;" for p in rails + [clk]) + "\n"
         + body + "    #5 $finish;\n  end\nendmodule\n")
-    p = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", "tb.vvp", "tb.v", str(model(cell))],
-                       cwd=run, capture_output=True, text=True)
-    assert p.returncode == 0 and not p.stderr, p.stderr
-    q = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=run, capture_output=True, text=True)
-    got = [(float(f[1]), f[2], int(f[3])) for f in (ln.split() for ln in q.stdout.splitlines())
+    stdout = icarus.run(tb, model(cell), run)
+    got = [(float(f[1]), f[2], int(f[3])) for f in (ln.split() for ln in stdout.splitlines())
            if len(f) == 4 and f[0] == "E" and float(f[1]) > first]
     # (the x -> 0 settling after time 0 is not an output edge)
-    assert [(o, v) for _, o, v in got] == [(o, v) for _, o, v in expect], q.stdout
+    assert [(o, v) for _, o, v in got] == [(o, v) for _, o, v in expect], stdout
     for (tg, o, v), (te, _, _) in zip(got, expect):
         assert abs(tg - te) < 0.0015, f"{o} -> {v} at {tg} ns, expected {te} ns"

@@ -7,14 +7,13 @@ come from verilog/<cell>.v, never from Python, so the check also tests the
 model the digital flow will use.
 """
 import itertools
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
 from qs import paths
 from qs.cells import CELLS
-from qs.signoff import spice
+from qs.signoff import icarus, spice
 
 HALF = 1.0e-9       # each phase (precharge, evaluation) lasts 1 ns: slow corner settles well inside
 PERIOD = 2 * HALF
@@ -180,19 +179,9 @@ def require_model(cell, model=None):
 def icarus_samples(cell, values, run_dir, model=None):
     """{(cycle, 'P'|'E'): 'bits'} from the Verilog model (specify delays on)."""
     model = require_model(cell, model)
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / "tb.v").write_text(testbench(cell, values))
-    log = run_dir / "icarus.out"
-    p = subprocess.run(["iverilog", "-gspecify", "-o", "tb.vvp", "tb.v", str(model.resolve())],
-                       cwd=run_dir, capture_output=True, text=True)
-    q = p if p.returncode else subprocess.run(["vvp", "-n", "tb.vvp"], cwd=run_dir,
-                                              capture_output=True, text=True)
-    log.write_text(p.stdout + p.stderr + (q.stdout + q.stderr if q is not p else ""))
-    if p.returncode or q.returncode:
-        raise RuntimeError(f"Icarus failed, see {log}")
+    out = icarus.run(testbench(cell, values), model, run_dir)
     res = {}
-    for ln in q.stdout.splitlines():
+    for ln in out.splitlines():
         f = ln.split()
         if len(f) == 4 and f[0] == "S":
             res[int(f[1]), f[2]] = f[3]
