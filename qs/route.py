@@ -236,7 +236,7 @@ class Router:
             for n in bad:
                 self.hist[n] = self.hist.get(n, 0) + 1
             self.pres *= 1.3
-        self._commit(result)      # kept for a look at what was left (see tools/route_debug)
+        self._commit(result)      # what was left stays in self.shapes, to draw and look at
         raise RouteError(f"conflicts left after {iterations} iterations at {sorted(bad)[:6]}")
 
     def _overused(self, result):

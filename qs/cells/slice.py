@@ -73,9 +73,17 @@ class SliceCell:
         assert sorted(seen) == sorted(self.devs), "every CDL device is placed exactly once"
 
     def row_edge(self, row):
+        """Activ edge a row aligns to: the frame's N or P edge, or just above the
+        gate contacts on track k for ("pad_below", k)."""
         e = row["edge"]
-        return {"N_EDGE": frame.N_EDGE, "P_EDGE": frame.P_EDGE}.get(e, e) if isinstance(e, str) else \
-            track_y(e[1]) + draw.gate_pad_offset()
+        if e == "N_EDGE":
+            return frame.N_EDGE
+        if e == "P_EDGE":
+            return frame.P_EDGE
+        tag, k = e
+        if tag != "pad_below":
+            raise ValueError(f"{self.name}: unknown row edge {e}")
+        return track_y(k) + draw.gate_pad_offset()
 
     def build(self, layout):
         self.check_placement()
