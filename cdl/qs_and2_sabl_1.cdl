@@ -7,13 +7,17 @@
 * CLK high: the DPDN discharges D (A&B) or DN (!(A&B)); the sense
 *           amplifier pulls Z or ZN low and Y (AND) or Y_N (NAND) rises.
 *
-* DPDN (every path two NMOS in series, dummies gated by A and A_N):
-*   D  -A-   n1 -B-     F      (AND)
-*   DN -A_N- n1                (!A & B  shares B)
-*   DN -B_N- n2 -A|A_N- F      (!B, dummy pair keeps depth two)
-* n1 and n2 are the inner nodes whose precharge voltage carries the
-* memory effect; the switched forms equalise them.
-* Widths in um; L = 0.13 um everywhere (Gat.a1 / Gat.a2).
+* DPDN, fully connected (chosen for balance, issue "Balanced plain SABL"):
+*   D  -A-   n1 -B-   F      (A & B)
+*   DN -A_N- n1                (!A & B, shares B)
+*   DN -B_N- n2 -B_N- F      (!B)
+*   D  -B-   n2                dummy: D-n2-F would need B and B_N
+* D and DN carry two DPDN devices each, n1 and n2 three each, and every
+* input discharges its output through two devices in series. The
+* switched forms (sw1, sw2) keep this DPDN and only add the switches.
+* The DPUN (precharge, sense amplifier, always-on MN2, outputs) and the
+* split foot (MN9A, MN9B either side of F) are mirror-symmetric.
+* Widths in um; L = 0.13 um everywhere (Gat.a).
 ************************************************************************
 .SUBCKT qs_and2_sabl_1 A A_N B B_N CLK Y Y_N VDD VSS
 *.PININFO A:I A_N:I B:I B_N:I CLK:I Y:O Y_N:O VDD:B VSS:B
@@ -32,10 +36,11 @@ MN3 D A n1 VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
 MN4 n1 B F VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
 MN5 DN A_N n1 VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
 MN6 DN B_N n2 VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MN7 n2 A F VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MN8 n2 A_N F VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-* clocked foot
-MN9 F CLK VSS VSS sg13_lv_nmos m=1 w=1.00u l=0.13u ng=1
+MN7 n2 B_N F VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MN8 D B n2 VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+* clocked foot, two halves either side of F
+MN9A F CLK VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MN9B F CLK VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
 * output inverters (Y = AND from Z, Y_N = NAND from ZN)
 MP4 Y Z VDD VDD sg13_lv_pmos m=1 w=0.80u l=0.13u ng=1
 MN10 Y Z VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
