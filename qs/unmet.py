@@ -1,0 +1,47 @@
+"""UNMET.md: the one list of figures the project has not met yet.
+
+A goal test never loosens its threshold. It calls `goal()`: a met figure
+passes only if UNMET.md has no row for it (a stale row fails), a missed
+figure passes only while UNMET.md has a row for it whose measured value is
+the one just measured (within `rel`), so the list always says the truth.
+
+Row format (the `figure` column):  <key> measured <value> <unit> (<reason>)
+e.g.  | 1 | NED <= 1 %: qs_and2_sabl_1 slow measured 1.23 % (wiring) | tests/test_memory.py | 2026-12-16 |
+"""
+import re
+
+from qs import paths
+
+UNMET = paths.ROOT / "UNMET.md"
+
+
+def rows(text=None):
+    """[(figure text, where)] of the table rows in UNMET.md."""
+    text = UNMET.read_text() if text is None else text
+    out = []
+    for ln in text.splitlines():
+        f = [c.strip() for c in ln.strip().strip("|").split("|")]
+        if len(f) >= 3 and f[0].isdigit():
+            out.append((f[1], f[2]))
+    return out
+
+
+def measured(key, text=None):
+    """The value a row for `key` states after 'measured', or None without such a row."""
+    for fig, _ in rows(text):
+        if fig.startswith(key + " measured"):
+            m = re.match(r"\s*measured\s+(-?[\d.]+)", fig[len(key):])
+            return float(m.group(1)) if m else float("nan")
+    return None
+
+
+def goal(key, value, met, rel=0.05, text=None):
+    """None if the goal's state agrees with UNMET.md, else the reason it does not."""
+    row = measured(key, text)
+    if met:
+        return None if row is None else f"'{key}' is met ({value:.4g}) but UNMET.md still lists it"
+    if row is None:
+        return f"'{key}' missed: measured {value:.4g}; fix it or add a row to UNMET.md"
+    if not abs(row - value) <= rel * max(abs(value), 1e-12):
+        return f"'{key}': UNMET.md says {row:g}, measured {value:.4g}; update the row"
+    return None
