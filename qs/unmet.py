@@ -42,6 +42,6 @@ def goal(key, value, met, rel=0.05, text=None):
         return None if row is None else f"'{key}' is met ({value:.4g}) but UNMET.md still lists it"
     if row is None:
         return f"'{key}' missed: measured {value:.4g}; fix it or add a row to UNMET.md"
-    if not abs(row - value) <= rel * max(abs(value), 1e-12):
+    if not abs(value - row) <= rel * abs(row):
         return f"'{key}': UNMET.md says {row:g}, measured {value:.4g}; update the row"
     return None

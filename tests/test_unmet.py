@@ -19,9 +19,10 @@ def test_goal_states():
     assert unmet.goal(k, 0.5, True, text=TABLE)                                     # met, stale row
     assert unmet.goal("NED <= 1 %: qs_x typ", 1.5, False, text=TABLE)               # missed, no row
     assert unmet.goal(k, 1.23, False, text=TABLE) is None                          # missed, row true
-    assert unmet.goal(k, 1.23 * 1.051, False, text=TABLE)                          # row 5.1 % off
-    assert unmet.goal(k, 1.23 / 1.051, False, text=TABLE)
-    assert unmet.goal(k, 1.23 * 1.049, False, text=TABLE) is None
+    assert unmet.goal(k, 1.23 * 1.051, False, text=TABLE)                          # 5.1 % above the row
+    assert unmet.goal(k, 1.23 * 0.949, False, text=TABLE)                          # 5.1 % below
+    assert unmet.goal(k, 1.23 * 1.049, False, text=TABLE) is None                  # 4.9 %: true enough
+    assert unmet.goal(k, 1.23 * 0.951, False, text=TABLE) is None
 
 
 def test_committed_list_parses():
