@@ -1,22 +1,18 @@
-"""qs_and2_sabl_1: plain SABL AND/NAND (shared/refs/000, Figs. 3 and 4a).
+"""qs_and2_sabl_1: plain SABL AND/NAND on the SABL template, fully connected DPDN.
 
-Three rows in the slice: the foot, the AND branch and the output NMOS next to
-VSS; the rest of the DPDN in the middle row (it needs no supply); the
-precharge, cross-coupled and output PMOS under VDD.  Gates shared by the
-cross-coupled pair and output stage sit above one another.  The clock spine
-is the first site column.
+The AND DPDN has no mirror map of its inputs, so the inputs are wired per
+rail; B and B_N share track 8 and each crosses its side's D/DN column
+(B_N runs on to column 5 as B starts at column -5).
 """
-SPEC = dict(
-    name="qs_and2_sabl_1",
-    clock="CLK", clock_site=0, clock_tracks=(2, 15),
-    rows=[
-        dict(name="ND", type="n", edge="N_EDGE", pad_side="up",
-             chain="VSS MN9 F MN4 n1 MN3 D MN0 Z | Y MN10 VSS MN11 Y_N"),
-        dict(name="NS", type="n", edge=("pad_below", 8), pad_side="down",
-             pads={"MN2": "up", "MN1": "up"},
-             chain="n2 MN8 F MN7 n2 MN6 DN MN5 n1 || D MN2 DN MN1 ZN"),
-        dict(name="P", type="p", edge="P_EDGE", pad_side="down",
-             chain="Z MP0 VDD MP1 ZN MP3 VDD MP2 Z | Y MP4 VDD MP5 Y_N"),
-    ],
-    labels=["n1", "n2"],
-)
+from qs.cells import sabl
+
+INPUTS = [
+    ("via", "A", -3, 4), ("col", "A", -3), ("pin", "A", 4, -3, -4, -2),
+    ("via", "A_N", 5, 4), ("col", "A_N", 5), ("pin", "A_N", 4, 5, 4, 6),
+    ("via", "B", -5, 8), ("col", "B", -5), ("via", "B", -1, 8), ("col", "B", -1),
+    ("m2", "B", 8, -5, -1), ("pin", "B", 8, -3, -4, -2),
+    ("via", "B_N", 1, 8), ("col", "B_N", 1), ("via", "B_N", 3, 8), ("col", "B_N", 3),
+    ("m2", "B_N", 8, 1, 5), ("pin", "B_N", 8, 2, 1, 3),
+]
+
+SPEC = sabl.gate("qs_and2_sabl_1", "n2 MN8 D MN3 n1 MN4 F MN7 n2 MN6 DN MN5 n1", INPUTS)

@@ -1,17 +1,37 @@
-"""Build a slice cell from its description: rows of MOS chains, a clock spine and pins.
+"""Build a slice cell from its description: rows of MOS chains, explicit wiring on the grid, pins.
 
-A cell module gives only placement (which devices sit in which row, in which
-order, contacted on which side); sizes come from its hand-written CDL,
-geometry from qs.rules via qs.draw, and the wiring from qs.route.
+A cell description gives placement and wiring only, all on the slice grid:
+columns h (half pitches either side of the cell's mirror axis) and
+horizontal tracks k.  Sizes come from the hand-written CDL, geometry from
+qs.rules via qs.draw.  Wiring is drawn as the description says, not found
+by a router, so that the true half of a secure gate is the mirror image of
+its false half (qs.cells.sabl writes the left half once and mirrors it).
+
+Wiring elements (net may be '@ROW:h', the net of that terminal):
+  ("via", net, h, k)            Via1 at column h, track k (with its pads)
+  ("m2", net, k, h0, h1)        horizontal Metal2 on track k
+  ("m2v", net, h, k0, k1)       vertical Metal2 on column h (a track change)
+  ("jog", net, (row, h), h1, side)  Metal1 bar from terminal (row, h) to
+                                column h1, flush with the terminal's top or
+                                bottom (side "top" / "bottom")
+  ("reach", net, h, k)          Metal1 on column h reaches track k as a via
+                                pad would (matched wiring, no via)
+  ("col", net, h[, rows])       Metal1 on column h joining everything of the
+                                net on that column (vias, jogs, reaches, and its
+                                terminals in `rows`, default every row)
+  ("rail", net, (row, h))       Metal1 from a terminal straight to its supply rail
+  ("xclk", net, k)              Metal2 on track k from spine to spine
+  ("pin", net, k, h, h0, h1)    Via2 at (h, k) and a Metal3 pin on track k from
+                                column h0 to column h1
+  ("spine", net, k0, k1)        vertical Metal2 pins on the first and last site
+                                columns, from track k0 to track k1
 """
-import itertools
 import re
 
 import klayout.db as db
 
 from qs import draw, frame, paths
-from qs.route import M1, M2, Router
-from qs.rules import RULES as R, SLICE_H, site_x, track_y
+from qs.rules import RULES as R, SLICE_H, SITE, site_x, track_y
 
 SUPPLIES = ("VDD", "VSS")
 
@@ -33,36 +53,28 @@ def read_cdl(cell):
     return ports, devs
 
 
-def parse_chain(text):
-    """'VSS MN9 F | Y MN10 VSS' -> list of chains, each a list of tokens."""
-    return [c.split() for c in text.split("|")]
-
-
 class SliceCell:
     def __init__(self, spec):
         self.spec = spec
         self.name = spec["name"]
         self.ports, self.devs = read_cdl(self.name)
         self.hp = draw.half_pitch()
-        self.clk_x = site_x(spec["clock_site"])
-        self.h_clk = -2   # the spine sits two half pitches left of column 0
-        self.x0 = self.clk_x - self.h_clk * self.hp
+        self.width = round(spec["sites"] * SITE, 3)
+        self.axis = round(self.width / 2, 3)
 
     def x(self, h):
-        return round(self.x0 + h * self.hp, 3)
+        return round(self.axis + h * self.hp, 3)
 
-    def rows(self):
-        """Yield (row spec, chain tokens, first column) with columns laid left to right."""
+    # ---- placement -----------------------------------------------------------
+    def chains(self):
+        """Yield (row spec, tokens, first column) for every chain."""
         for row in self.spec["rows"]:
-            h = row.get("start", 0)
-            for chain in parse_chain(row["chain"]):
-                if chain:                 # '||' leaves an extra empty column
-                    yield row, chain, h
-                h += len(chain) + 1
+            for h0, text in row["chains"]:
+                yield row, text.split(), h0
 
     def check_placement(self):
         seen = []
-        for row, chain, _ in self.rows():
+        for row, chain, _ in self.chains():
             assert len(chain) % 2 == 1, f"{row['name']}: a chain starts and ends on a diffusion"
             for i in range(1, len(chain), 2):
                 d = self.devs[chain[i]]
@@ -73,148 +85,200 @@ class SliceCell:
         assert sorted(seen) == sorted(self.devs), "every CDL device is placed exactly once"
 
     def row_edge(self, row):
-        """Activ edge a row aligns to: the frame's N or P edge, or just above the
-        gate contacts on track k for ("pad_below", k)."""
+        """Activ edge of a row: the frame's N or P edge, or ("pad_above", k): the
+        bottom of an N row whose widest device has its gate contact on track k."""
         e = row["edge"]
         if e == "N_EDGE":
             return frame.N_EDGE
         if e == "P_EDGE":
             return frame.P_EDGE
         tag, k = e
-        if tag != "pad_below":
+        if tag != "pad_above" or row["type"] != "n":
             raise ValueError(f"{self.name}: unknown row edge {e}")
-        return track_y(k) + draw.gate_pad_offset()
+        widest = max(self.devs[t]["w"] for _, chain, _ in self._row_chains(row) for t in chain[1::2])
+        return round(track_y(k) - draw.gate_pad_offset() - widest, 3)
 
+    def _row_chains(self, row):
+        return [(r, c, h) for r, c, h in self.chains() if r is row]
+
+    # ---- drawing -------------------------------------------------------------
     def build(self, layout):
         self.check_placement()
         cv = draw.Canvas(layout, self.name)
-        fixed, terms, supply = [], {}, []
-        p_bottom, x_right, p_span = SLICE_H, 0, (1e9, -1e9)
-        for row, chain, h0 in self.rows():
+        self.cv = cv
+        self.terms = {}          # (row, h) -> (net, kind, y0, y1): Metal1 of every terminal
+        self.m1 = []             # (net, rect) of every Metal1 shape, for the checks
+        p_bottom, p_span = SLICE_H, (1e9, -1e9)
+        for row, chain, h0 in self.chains():
             p = row["type"] == "p"
             edge = self.row_edge(row)
             sgn = -1 if p else 1
-            xs = [self.x(h0 + i) for i in range(len(chain))]
+            hs = [h0 + i for i in range(len(chain))]
+            xs = [self.x(h) for h in hs]
             widths = {t: self.devs[t]["w"] for t in chain[1::2]}
             pads = {}
             for t in chain[1::2]:
-                up = row.get("pads", {}).get(t, row["pad_side"]) == "up"
                 far = edge + sgn * widths[t]
-                side = max(edge, far) if up else min(edge, far)
-                pads[t] = track_y(frame.pad_track(side, up))
-            for net, kind, x, y0, y1 in draw.mos_chain(cv, list(zip(["d", "g"] * len(chain), chain)),
-                                                        xs, widths, edge, p, pads):
-                if kind == "gate":
-                    net = self.devs[net]["g"]
+                side = min(edge, far) if p else max(edge, far)
+                pads[t] = track_y(frame.pad_track(side, not p))
+            terms = draw.mos_chain(cv, list(zip(["d", "g"] * len(chain), chain)), xs, widths, edge, p, pads)
+            for h, (what, kind, x, y0, y1) in zip(hs, terms):
+                net = self.devs[what]["g"] if kind == "gate" else what
+                self.terms[(row["name"], h)] = (net, kind, y0, y1)
+                self._m1_note(net, x, y0, y1)
                 if kind == "diff" and net in SUPPLIES:
-                    # supply diffusions run straight to their rail
-                    y0, y1 = (y0, SLICE_H) if net == "VDD" else (0, y1)
-                    cv.box("Metal1.drawing", x - R["M1_a"] / 2, y0, x + R["M1_a"] / 2, y1)
-                rect = (x - R["M1_a"] / 2, y0, x + R["M1_a"] / 2, y1)
-                fixed.append((M1, rect, net))
-                if kind == "diff" and net in SUPPLIES:
-                    supply.append((M1, rect, net))
-                else:
-                    terms.setdefault(net, []).append([(M1, rect)])
+                    self._to_rail(net, h, y0, y1)
             if p:
                 p_bottom = min(p_bottom, edge - max(widths.values()))
                 p_span = (min(p_span[0], xs[0]), max(p_span[1], xs[-1]))
-            x_right = max(x_right, xs[-1] + draw.diff_half() + R["Act_b"] / 2)
         dh = draw.diff_half()
         draw.psd_cover(cv, p_span[0] - dh, p_span[1] + dh, p_bottom, frame.P_EDGE)
-        self.width = frame.width_for(x_right)
-        rails = frame.draw_frame(cv, self.width, p_bottom)
-        fixed += rails
-        supply += rails
-
-        # the clock spine: a vertical Metal2 pin on its site column
-        clk = self.spec["clock"]
-        k0, k1 = self.spec["clock_tracks"]
-        w2 = R["Mn_a"] / 2
-        spine = (self.clk_x - w2, track_y(k0) - w2, self.clk_x + w2, track_y(k1) + w2)
-        draw.pin(cv, "Metal2", clk, *spine)
-        fixed.append((M2, spine, clk))
-        terms.setdefault(clk, []).append([(M2, spine)])
-
-        # gates tied to a supply reach any shape of that supply
-        for s in SUPPLIES:
-            if s in terms:
-                terms[s].append([(lay, r) for lay, r, n in supply if n == s])
-
-        hs = range(self.h_clk, int((self.width - self.x0) / self.hp) + 1)
-        pins = [p for p in self.ports if p not in SUPPLIES and p != clk]
-        router = Router({h: self.x(h) for h in hs}, {k: track_y(k) for k in frame.ROUTE_TRACKS},
-                        self.width, fixed, pins=pins, pin_length=draw.snap_up(R["Mn_d"] / R["Mn_a"]))
-        nets = {n: t for n, t in terms.items() if len(t) > 1 or n in pins}
-        self.order = router.route(nets)
-        self.router = router
-        self._draw_routes(cv, router)
-        self._place_pins(cv, router)
-        bridge_same_net(cv, fixed, router, self.hp)
+        frame.draw_frame(cv, self.width, p_bottom)
+        self._wire(self.spec["wiring"])
         for n in self.spec.get("labels", []):
-            x, y0, y1 = self._label_spot(fixed, n)
-            draw.label(cv, "Metal1", n, x, draw.snap_grid((y0 + y1) / 2))
+            x, y = self._label_spot(n)
+            draw.label(cv, "Metal1", n, x, y)
         fix_min_area(cv)
         return cv.cell
 
-    def _label_spot(self, fixed, net):
-        lay, r, n = next(f for f in fixed if f[2] == net and f[0] == M1)
-        return draw.snap_grid((r[0] + r[2]) / 2), r[1], r[3]
+    def _m1_note(self, net, x, y0, y1):
+        w = R["M1_a"] / 2
+        self.m1.append((net, (x - w, y0, x + w, y1)))
 
-    def _draw_routes(self, cv, router):
-        vias = {}
-        for lay, shape, net in router.shapes:
-            if lay == "via1":
-                draw.via1(cv, *shape)
-                vias[shape] = net
+    def _to_rail(self, net, h, y0, y1):
+        x, w = self.x(h), R["M1_a"] / 2
+        y0, y1 = (y0, SLICE_H) if net == "VDD" else (0, y1)
+        self.cv.box("Metal1.drawing", x - w, y0, x + w, y1)
+        self._m1_note(net, x, y0, y1)
+
+    def net(self, ref):
+        """A net name, or '@ROW:h' -> the net of that terminal."""
+        if ref.startswith("@"):
+            row, h = ref[1:].split(":")
+            return self.terms[(row, int(h))][0]
+        return ref
+
+    def spine_xs(self):
+        return site_x(0), site_x(int(round(self.width / SITE)) - 1)
+
+    def _wire(self, elements):
+        cv = self.cv
+        hw1, hw2 = R["M1_a"] / 2, R["Mn_a"] / 2
+        ph = draw.M1_PAD[1]                  # half height of a via's Metal1 pad
+        spans = {}                           # (net, h) -> [y0, y1] of routed Metal1 on that column
+        self.vias = []                       # (net, h, k)
+
+        def grow(net, h, y0, y1):
+            s = spans.setdefault((net, h), [y0, y1])
+            s[0], s[1] = min(s[0], y0), max(s[1], y1)
+        for el in elements:
+            kind, net = el[0], self.net(el[1])
+            if kind == "via":
+                _, _, h, k = el
+                draw.via1(cv, self.x(h), track_y(k))
+                self.vias.append((net, h, k))
+                grow(net, h, track_y(k) - ph, track_y(k) + ph)
+            elif kind == "reach":
+                _, _, h, k = el
+                grow(net, h, track_y(k) - ph, track_y(k) + ph)
+            elif kind == "m2":
+                _, _, k, h0, h1 = el
+                y = track_y(k)
+                cv.box("Metal2.drawing", self.x(min(h0, h1)), y - hw2, self.x(max(h0, h1)), y + hw2)
+            elif kind == "m2v":
+                _, _, h, k0, k1 = el
+                x = self.x(h)
+                cv.box("Metal2.drawing", x - hw2, track_y(min(k0, k1)) - hw2, x + hw2, track_y(max(k0, k1)) + hw2)
+            elif kind == "jog":
+                _, _, (row, h), h1, side = el
+                tnet, _, y0, y1 = self.terms[(row, h)]
+                assert tnet == net, f"jog of {net} starts on a {tnet} terminal"
+                yb = (y1 - R["M1_a"]) if side == "top" else y0
+                xa, xb = sorted((self.x(h), self.x(h1)))
+                cv.box("Metal1.drawing", xa - hw1, yb, xb + hw1, yb + R["M1_a"])
+                self.m1.append((net, (xa - hw1, yb, xb + hw1, yb + R["M1_a"])))
+                grow(net, h1, yb, yb + R["M1_a"])
+            elif kind == "col":
+                pass                             # drawn below, once every span is known
+            elif kind == "rail":
+                _, _, (row, h) = el
+                tnet, _, y0, y1 = self.terms[(row, h)]
+                assert tnet == net in SUPPLIES
+                self._to_rail(net, h, y0, y1)
+            elif kind == "xclk":
+                _, _, k = el
+                xa, xb = self.spine_xs()
+                y = track_y(k)
+                cv.box("Metal2.drawing", xa - hw2, y - hw2, xb + hw2, y + hw2)
+            elif kind == "spine":
+                _, _, k0, k1 = el
+                for x in self.spine_xs():
+                    draw.pin(cv, "Metal2", net, x - hw2, track_y(k0) - hw2, x + hw2, track_y(k1) + hw2)
+            elif kind == "pin":
+                _, _, k, h, h0, h1 = el
+                y = track_y(k)
+                draw.via2(cv, self.x(h), y)
+                # the via's Metal2 reaches its minimum area towards the pin's far end
+                # (the other side may be close to a neighbour's wire)
+                e = draw.M2_PAD[0]
+                n = draw.snap_up(R["Mn_d"] / R["Mn_a"])
+                x = self.x(h)
+                a, b = (x + e - n, x + e) if abs(self.x(h0) - x) > abs(self.x(h1) - x) else (x - e, x - e + n)
+                cv.box("Metal2.drawing", a, y - hw2, b, y + hw2)
+                draw.pin(cv, "Metal3", net, self.x(h0), y - hw2, self.x(h1), y + hw2)
             else:
-                cv.box("Metal1.drawing" if lay == M1 else "Metal2.drawing", *shape)
-        # same-net Via1 pads on neighbouring columns are joined (their gap is below M1.b)
-        for (x, y), net in vias.items():
-            xn = round(x + self.hp, 3)
-            if vias.get((xn, y)) == net:
-                cv.box("Metal1.drawing", x, y - draw.M1_PAD[1], xn, y + draw.M1_PAD[1])
+                raise ValueError(f"{self.name}: unknown wiring element {el}")
+        for el in elements:
+            if el[0] == "col":
+                net, h = self.net(el[1]), el[2]
+                rows = el[3] if len(el) > 3 else None
+                ys = [v for (row, hh), (n, _, y0, y1) in self.terms.items()
+                      if n == net and hh == h and (rows is None or row in rows) for v in (y0, y1)]
+                ys += spans.get((net, h), [])
+                y0, y1 = min(ys), max(ys)
+                x = self.x(h)
+                cv.box("Metal1.drawing", x - hw1, y0, x + hw1, y1)
+                self._m1_note(net, x, y0, y1)
 
-    def _place_pins(self, cv, router):
-        """Each data pin: Via2 on the Metal2 node the router chose and a Metal3 track segment."""
-        for pin, (h, k) in router.pin_at.items():
-            draw.via2(cv, self.x(h), track_y(k))
-            draw.pin(cv, "Metal3", pin, *router.m3[pin])
+    def _label_spot(self, net):
+        """Centre of the first terminal of `net` (its Metal1 keeps the label on the net)."""
+        for (row, h), (n, kind, y0, y1) in self.terms.items():
+            if n == net:
+                return self.x(h), draw.snap_grid((y0 + y1) / 2)
+        raise ValueError(f"{self.name}: no terminal of {net} to label")
 
 
-def bridge_same_net(cv, fixed, router, hp):
-    """Join shapes of one net that come closer than the spacing rule without touching.
-
-    Two branches of a net may end a track apart on one column, or a landing
-    may sit beside its own fixed shape; a gap below M1.b / M2.b is a notch,
-    so it is filled where the two shapes face each other.
-    """
-    from qs.route import gap, PAD, SPACE
-    shapes = [(lay, r, n) for lay, r, n in fixed]
-    for lay, sh, net in router.shapes:
-        if lay == "via1":
-            x, y = sh
-            for L in (M1, M2):
-                w, h = PAD[L]
-                shapes.append((L, (x - w, y - h, x + w, y + h), net))
+def mirror(elements, partner):
+    """The mirror image of wiring elements about the cell axis: column h -> -h,
+    each net -> its partner (a net missing from `partner` maps onto itself)."""
+    def p(net):
+        if net.startswith("@"):
+            row, h = net[1:].split(":")
+            return f"@{row}:{-int(h)}"
+        return partner.get(net, net)
+    out = []
+    for el in elements:
+        kind, net, *a = el
+        if kind in ("via", "reach"):
+            out.append((kind, p(net), -a[0], a[1]))
+        elif kind == "m2":
+            out.append((kind, p(net), a[0], -a[1], -a[2]))
+        elif kind == "m2v":
+            out.append((kind, p(net), -a[0], a[1], a[2]))
+        elif kind == "jog":
+            (row, h), h1, side = a
+            out.append((kind, p(net), (row, -h), -h1, side))
+        elif kind == "col":
+            out.append((kind, p(net), -a[0], *a[1:]))
+        elif kind == "rail":
+            (row, h), = a
+            out.append((kind, p(net), (row, -h)))
+        elif kind == "pin":
+            k, h, h0, h1 = a
+            out.append((kind, p(net), k, -h, -h1, -h0))
         else:
-            shapes.append((lay, sh, net))
-    name = {M1: "Metal1.drawing", M2: "Metal2.drawing"}
-    for (la, a, na), (lb, b, nb) in itertools.combinations(shapes, 2):
-        if la != lb or na != nb or not 0 < gap(a, b) < SPACE[la] - 1e-9:
-            continue
-        xo = (max(a[0], b[0]), min(a[2], b[2]))
-        yo = (max(a[1], b[1]), min(a[3], b[3]))
-        if xo[0] < xo[1]:
-            r = (xo[0], min(a[3], b[3]), xo[1], max(a[1], b[1]))
-        elif yo[0] < yo[1]:
-            r = (min(a[2], b[2]), yo[0], max(a[0], b[0]), yo[1])
-        else:
-            raise RuntimeError(f"{na}: shapes meet corner to corner on layer {la}")
-        others = [s for s in shapes if s[0] == la and s[2] != na]
-        if any(gap(r, q[1]) < SPACE[la] - 1e-9 for q in others):
-            raise RuntimeError(f"{na}: no room to join its shapes at {r}")
-        cv.box(name[la], *r)
+            raise ValueError(f"cannot mirror {el}")
+    return out
 
 
 def fix_min_area(cv):

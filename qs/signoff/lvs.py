@@ -10,7 +10,8 @@ def run(gds, cdl, topcell, run_dir):
     """Run the kit's LVS; return (match, report text)."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    for old in run_dir.glob("*.lvsdb"):
+    # run_lvs.py reports the errors of every log in its run folder: start empty
+    for old in [*run_dir.glob("*.lvsdb"), *run_dir.glob("*.log"), *run_dir.glob("*.cir")]:
         old.unlink()
     cmd = [paths.PYTHON_EXE, str(paths.LVS_SCRIPT), f"--layout={gds}", f"--netlist={cdl}",
            f"--topcell={topcell}", f"--run_dir={run_dir}"]
