@@ -6,7 +6,7 @@ PYTEST  ?= $(PY) -m pytest
 export PYTHONPATH := $(CURDIR)
 export OMP_NUM_THREADS := 1
 
-.PHONY: setup gds pex lef lib verilog views signoff test clean
+.PHONY: setup gds pex balance lef lib verilog views signoff test clean
 
 setup:
 	$(PY) -m pip install --quiet -r requirements.txt
@@ -16,6 +16,10 @@ gds:
 
 pex: gds
 	$(PY) -m qs.signoff.pex
+
+# capacitance balance of complementary nodes -> reports/balance.md
+balance: pex
+	$(PY) -m qs.signoff.balance
 
 lef: gds
 	$(PY) -m qs.views.lef

@@ -32,6 +32,13 @@ Energy: supply energy of one clock period (evaluation and the precharge after
 it) on the Magic-extracted netlist, over all 16 (previous, current) input
 pairs; NED = (Emax - Emin) / Emax. Full table: reports/memory_effect.md.
 
+Capacitance balance: for every complementary node pair of the cell list
+(Z/ZN, D/DN, Y/Y_N; n1/n2 for XOR) the total capacitance of the extracted
+nodes, wiring (every extracted C on the node) plus device terminals (charge
+drawn over a 0 -> VDD swing, kit models in ngspice), must agree within 2 %
+or 0.05 fF (`python3 -m qs.signoff.balance`, reports/balance.md; the
+convention is stated at the top of qs/signoff/balance.py).
+
 ## The slice
 
 - 7.56 um high (18 tracks of 0.42 um), width a whole number of 0.48 um sites
