@@ -98,7 +98,7 @@ def read_netlist(path, cell=None):
 
     Returns dict(ports=[...], caps=[(name, a, b, fF)], devices=[dict(name, model,
     d, g, s, b, params={name: text})], other=[lines that are neither]).
-    `cell` None: the first .subckt (or the whole file without one).
+    `cell` None: the first .subckt of the file.
     """
     text = re.sub(r"\n\+", " ", Path(path).read_text())
     lines, inside, found = [], False, False
