@@ -14,7 +14,7 @@ MACRO qs_and2_sabl_1
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 1.705 2.63 2.425 2.83 ;
+        RECT 1.9 1.79 2.63 1.99 ;
     END
   END A
   PIN A_N
@@ -22,7 +22,7 @@ MACRO qs_and2_sabl_1
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 3.165 3.89 3.885 4.09 ;
+        RECT 4.82 1.79 5.55 1.99 ;
     END
   END A_N
   PIN B
@@ -30,7 +30,7 @@ MACRO qs_and2_sabl_1
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 1.705 0.95 2.425 1.15 ;
+        RECT 1.9 3.47 2.63 3.67 ;
     END
   END B
   PIN B_N
@@ -38,7 +38,7 @@ MACRO qs_and2_sabl_1
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 2.435 4.73 3.155 4.93 ;
+        RECT 3.725 3.47 4.455 3.67 ;
     END
   END B_N
   PIN CLK
@@ -46,7 +46,8 @@ MACRO qs_and2_sabl_1
     USE CLOCK ;
     PORT
       LAYER Metal2 ;
-        RECT 0.14 0.95 0.34 6.61 ;
+        RECT 0.14 0.95 0.34 6.19 ;
+        RECT 6.38 0.95 6.58 6.19 ;
     END
   END CLK
   PIN Y
@@ -54,7 +55,7 @@ MACRO qs_and2_sabl_1
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 4.26 0.53 4.98 0.73 ;
+        RECT 0.44 0.53 1.17 0.73 ;
     END
   END Y
   PIN Y_N
@@ -62,7 +63,7 @@ MACRO qs_and2_sabl_1
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 3.895 5.99 4.615 6.19 ;
+        RECT 5.55 0.53 6.28 0.73 ;
     END
   END Y_N
   PIN VDD
@@ -85,119 +86,317 @@ MACRO qs_and2_sabl_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.89 0.21 1.05 1.45 ;
-      RECT 5.27 0.21 5.43 1.015 ;
-      RECT 1.62 0.445 1.78 4.325 ;
-      RECT 2.35 0.445 2.51 2.165 ;
-      RECT 3.08 0.445 3.24 3.005 ;
-      RECT 3.81 0.445 3.97 0.905 ;
-      RECT 4.54 0.445 4.7 6.98 ;
-      RECT 6 0.445 6.16 1.745 ;
-      RECT 4.515 0.485 4.54 0.775 ;
-      RECT 4.7 0.485 4.725 0.775 ;
-      RECT 1.96 0.905 2.17 1.195 ;
-      RECT 3.785 0.905 3.995 1.195 ;
-      RECT 4.88 0.905 5.09 1.195 ;
-      RECT 2.715 1.185 2.875 2.585 ;
-      RECT 3.445 1.185 3.605 1.325 ;
-      RECT 5.635 1.185 5.795 1.325 ;
-      RECT 1.985 1.195 2.145 1.755 ;
-      RECT 3.81 1.195 3.97 2.585 ;
-      RECT 4.905 1.195 5.065 1.755 ;
-      RECT 3.42 1.325 3.63 1.615 ;
-      RECT 5.61 1.325 5.82 1.615 ;
-      RECT 6.34 1.325 6.55 1.615 ;
-      RECT 1.255 1.605 1.415 2.585 ;
-      RECT 3.445 1.615 3.605 1.755 ;
-      RECT 5.635 1.615 5.795 1.755 ;
-      RECT 6.365 1.615 6.525 6.365 ;
-      RECT 4.15 1.745 4.36 2.035 ;
-      RECT 5.975 1.745 6.185 2.035 ;
-      RECT 4.175 2.035 4.335 5.945 ;
-      RECT 2.325 2.165 2.535 2.455 ;
-      RECT 5.245 2.165 5.455 2.455 ;
-      RECT 5.27 2.455 5.43 3.425 ;
-      RECT 0.5 2.585 0.71 2.875 ;
-      RECT 1.23 2.585 1.44 2.875 ;
-      RECT 1.96 2.585 2.17 2.875 ;
-      RECT 2.69 2.585 2.9 2.875 ;
-      RECT 3.785 2.585 3.995 2.875 ;
-      RECT 5.975 2.585 6.185 2.875 ;
-      RECT 0.525 2.875 0.685 5.525 ;
-      RECT 1.985 2.875 2.145 3.855 ;
-      RECT 6 2.875 6.16 5.105 ;
-      RECT 3.055 3.005 3.265 3.295 ;
-      RECT 4.88 3.005 5.09 3.295 ;
-      RECT 1.255 3.285 1.415 3.845 ;
-      RECT 2.715 3.285 2.875 4.685 ;
-      RECT 3.445 3.285 3.605 3.845 ;
-      RECT 4.905 3.295 5.065 4.225 ;
-      RECT 0.865 3.425 1.075 3.715 ;
-      RECT 2.325 3.425 2.535 3.715 ;
-      RECT 3.785 3.425 3.995 3.715 ;
-      RECT 5.245 3.425 5.455 3.715 ;
-      RECT 5.635 3.655 5.795 4.265 ;
-      RECT 0.89 3.715 1.05 4.325 ;
-      RECT 2.35 3.715 2.51 4.325 ;
-      RECT 3.81 3.715 3.97 4.325 ;
-      RECT 3.08 3.755 3.24 4.265 ;
-      RECT 1.23 3.845 1.44 4.135 ;
-      RECT 3.42 3.845 3.63 4.135 ;
-      RECT 5.27 4.125 5.43 7.35 ;
-      RECT 3.055 4.265 3.265 4.555 ;
-      RECT 5.61 4.265 5.82 4.555 ;
-      RECT 2.69 4.685 2.9 4.975 ;
-      RECT 0.865 5.105 1.075 5.395 ;
-      RECT 3.785 5.105 3.995 5.395 ;
-      RECT 4.88 5.105 5.09 5.395 ;
-      RECT 5.975 5.105 6.185 5.395 ;
-      RECT 5.635 5.385 5.795 6.365 ;
-      RECT 0.89 5.395 1.05 5.945 ;
-      RECT 3.81 5.395 3.97 7.115 ;
-      RECT 4.905 5.395 5.065 5.955 ;
-      RECT 0.5 5.525 0.71 5.815 ;
-      RECT 1.23 5.525 1.44 5.815 ;
-      RECT 1.96 5.525 2.17 5.815 ;
-      RECT 2.715 5.805 2.875 5.945 ;
-      RECT 3.445 5.805 3.605 6.365 ;
-      RECT 1.255 5.815 1.415 6.375 ;
-      RECT 1.985 5.815 2.145 6.375 ;
-      RECT 0.865 5.945 1.075 6.235 ;
-      RECT 2.69 5.945 2.9 6.235 ;
-      RECT 4.15 5.945 4.36 6.235 ;
-      RECT 5.975 5.945 6.185 6.235 ;
-      RECT 0.89 6.235 1.05 7.115 ;
-      RECT 2.715 6.235 2.875 6.375 ;
-      RECT 6 6.235 6.16 6.98 ;
-      RECT 2.325 6.365 2.535 6.655 ;
-      RECT 3.42 6.365 3.63 6.655 ;
-      RECT 5.61 6.365 5.82 6.655 ;
-      RECT 6.34 6.365 6.55 6.655 ;
-      RECT 1.62 6.545 1.78 7.35 ;
-      RECT 3.08 6.545 3.24 7.35 ;
-      RECT 2.35 6.655 2.51 7.115 ;
+      RECT 1.455 0.21 1.615 1.015 ;
+      RECT 2.55 0.21 2.71 1.015 ;
+      RECT 4.01 0.21 4.17 1.015 ;
+      RECT 5.105 0.21 5.265 1.015 ;
+      RECT 0.36 0.445 0.7 0.605 ;
+      RECT 0.7 0.445 0.885 0.485 ;
+      RECT 3.28 0.445 3.44 2.545 ;
+      RECT 5.835 0.445 6.36 0.485 ;
+      RECT 0.7 0.485 0.91 0.775 ;
+      RECT 5.81 0.485 6.36 0.605 ;
+      RECT 0.36 0.605 0.52 6.38 ;
+      RECT 5.81 0.605 6.02 0.775 ;
+      RECT 6.2 0.605 6.36 6.38 ;
+      RECT 0.725 0.775 0.885 1.015 ;
+      RECT 5.835 0.775 5.995 1.015 ;
+      RECT 2.89 0.905 3.1 1.195 ;
+      RECT 3.62 0.905 3.83 1.195 ;
+      RECT 1.09 1.185 1.25 1.595 ;
+      RECT 5.47 1.185 5.63 1.755 ;
+      RECT 2.915 1.195 3.075 1.755 ;
+      RECT 3.645 1.195 3.805 1.755 ;
+      RECT 0.725 1.595 1.25 1.755 ;
+      RECT 5.63 1.595 5.995 1.755 ;
+      RECT 2.16 1.745 2.37 2.035 ;
+      RECT 5.08 1.745 5.29 2.035 ;
+      RECT 0.725 1.755 0.885 5.385 ;
+      RECT 5.835 1.755 5.995 5.385 ;
+      RECT 1.09 1.975 1.25 2.585 ;
+      RECT 1.82 1.975 1.98 4.265 ;
+      RECT 2.55 1.975 2.71 2.165 ;
+      RECT 4.01 1.975 4.17 3.005 ;
+      RECT 4.74 1.975 4.9 4.265 ;
+      RECT 5.47 1.975 5.63 2.585 ;
+      RECT 2.185 2.035 2.345 3.015 ;
+      RECT 5.105 2.035 5.265 3.015 ;
+      RECT 2.525 2.165 2.735 2.455 ;
+      RECT 1.455 2.445 1.615 3.425 ;
+      RECT 2.915 2.445 3.075 3.425 ;
+      RECT 3.645 2.445 3.805 3.425 ;
+      RECT 4.375 2.445 4.535 3.425 ;
+      RECT 2.55 2.455 2.71 3.295 ;
+      RECT 1.065 2.585 1.275 2.875 ;
+      RECT 5.445 2.585 5.655 2.875 ;
+      RECT 3.985 3.005 4.195 3.295 ;
+      RECT 1.43 3.425 1.64 3.715 ;
+      RECT 2.89 3.425 3.1 3.715 ;
+      RECT 3.62 3.425 3.83 3.715 ;
+      RECT 4.35 3.425 4.56 3.715 ;
+      RECT 1.795 4.265 2.005 4.555 ;
+      RECT 2.89 4.265 3.1 4.555 ;
+      RECT 3.62 4.265 3.83 4.555 ;
+      RECT 4.715 4.265 4.925 4.555 ;
+      RECT 2.185 4.495 2.345 5.105 ;
+      RECT 4.375 4.495 4.535 5.525 ;
+      RECT 2.915 4.555 3.075 4.965 ;
+      RECT 3.645 4.555 3.805 4.965 ;
+      RECT 2.55 4.965 2.71 5.525 ;
+      RECT 3.28 4.965 3.44 7.35 ;
+      RECT 4.01 4.965 4.17 5.105 ;
+      RECT 1.065 5.105 1.275 5.395 ;
+      RECT 2.16 5.105 2.37 5.395 ;
+      RECT 3.985 5.105 4.195 5.395 ;
+      RECT 0.725 5.385 1.065 5.545 ;
+      RECT 5.47 5.385 5.655 5.815 ;
+      RECT 5.655 5.385 5.995 5.545 ;
+      RECT 1.065 5.395 1.25 5.545 ;
+      RECT 2.185 5.395 2.345 7.115 ;
+      RECT 4.01 5.395 4.17 6.375 ;
+      RECT 2.525 5.525 2.735 5.815 ;
+      RECT 4.35 5.525 4.56 5.815 ;
+      RECT 5.445 5.525 5.47 5.815 ;
+      RECT 1.09 5.545 1.25 5.955 ;
+      RECT 1.82 5.805 1.98 5.945 ;
+      RECT 4.74 5.805 4.9 5.945 ;
+      RECT 2.55 5.815 2.71 6.375 ;
+      RECT 4.375 5.815 4.535 7.115 ;
+      RECT 5.47 5.815 5.63 5.955 ;
+      RECT 1.795 5.945 2.005 6.235 ;
+      RECT 4.715 5.945 4.925 6.235 ;
+      RECT 1.82 6.235 1.98 6.375 ;
+      RECT 4.74 6.235 4.9 6.375 ;
+      RECT 0.36 6.38 0.885 6.54 ;
+      RECT 5.835 6.38 5.995 6.98 ;
+      RECT 5.995 6.38 6.36 6.54 ;
+      RECT 0.725 6.54 0.885 6.98 ;
+      RECT 1.455 6.545 1.615 7.35 ;
+      RECT 2.915 6.545 3.075 7.35 ;
+      RECT 3.645 6.545 3.805 7.35 ;
+      RECT 5.105 6.545 5.265 7.35 ;
     LAYER Metal2 ;
-      RECT 4.26 0.53 4.98 0.73 ;
-      RECT 1.705 0.95 2.425 1.15 ;
-      RECT 3.745 0.95 5.13 1.15 ;
-      RECT 3.38 1.37 6.59 1.57 ;
-      RECT 4.11 1.79 6.225 1.99 ;
-      RECT 2.285 2.21 5.495 2.41 ;
-      RECT 0.34 2.63 1.48 2.83 ;
-      RECT 1.92 2.63 2.94 2.83 ;
-      RECT 3.745 2.63 6.225 2.83 ;
-      RECT 3.015 3.05 5.13 3.25 ;
-      RECT 0.825 3.47 2.575 3.67 ;
-      RECT 3.745 3.47 5.495 3.67 ;
-      RECT 1.19 3.89 3.67 4.09 ;
-      RECT 3.015 4.31 5.86 4.51 ;
-      RECT 2.435 4.73 3.155 4.93 ;
-      RECT 0.825 5.15 6.225 5.35 ;
-      RECT 0.34 5.57 2.21 5.77 ;
-      RECT 0.825 5.99 2.94 6.19 ;
-      RECT 4.11 5.99 6.225 6.19 ;
-      RECT 2.285 6.41 6.59 6.61 ;
+      RECT 0.23 0.53 0.95 0.73 ;
+      RECT 5.77 0.53 6.49 0.73 ;
+      RECT 0.34 0.95 6.38 1.15 ;
+      RECT 1.69 1.79 2.41 1.99 ;
+      RECT 5.04 1.79 5.76 1.99 ;
+      RECT 2.485 2.21 4.72 2.41 ;
+      RECT 4.72 2.21 4.92 2.83 ;
+      RECT 1.025 2.63 2 2.83 ;
+      RECT 4.92 2.63 5.695 2.83 ;
+      RECT 1.8 2.83 2 3.25 ;
+      RECT 2 3.05 4.235 3.25 ;
+      RECT 1.39 3.47 3.14 3.67 ;
+      RECT 3.58 3.47 5.185 3.67 ;
+      RECT 1.755 4.31 3.14 4.51 ;
+      RECT 3.58 4.31 4.965 4.51 ;
+      RECT 0.34 4.73 6.38 4.93 ;
+      RECT 1.025 5.15 4.235 5.35 ;
+      RECT 2.485 5.57 5.695 5.77 ;
+      RECT 0.34 5.99 6.38 6.19 ;
   END
 END qs_and2_sabl_1
+
+MACRO qs_xor2_sabl_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN qs_xor2_sabl_1 0 0 ;
+  SIZE 6.72 BY 7.56 ;
+  SYMMETRY X Y ;
+  SITE qs_slice ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal3 ;
+        RECT 2.995 3.47 3.725 3.67 ;
+    END
+  END A
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal3 ;
+        RECT 2.995 1.79 3.725 1.99 ;
+    END
+  END A_N
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal3 ;
+        RECT 3.725 2.63 4.455 2.83 ;
+    END
+  END B
+  PIN B_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal3 ;
+        RECT 2.265 2.63 2.995 2.83 ;
+    END
+  END B_N
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.14 0.95 0.34 6.19 ;
+        RECT 6.38 0.95 6.58 6.19 ;
+    END
+  END CLK
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.44 0.53 1.17 0.73 ;
+    END
+  END Y
+  PIN Y_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal3 ;
+        RECT 5.55 0.53 6.28 0.73 ;
+    END
+  END Y_N
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 7.35 6.72 7.77 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.21 6.72 0.21 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 1.455 0.21 1.615 1.015 ;
+      RECT 2.55 0.21 2.71 1.015 ;
+      RECT 4.01 0.21 4.17 1.015 ;
+      RECT 5.105 0.21 5.265 1.015 ;
+      RECT 0.36 0.445 0.7 0.605 ;
+      RECT 0.7 0.445 0.885 0.485 ;
+      RECT 3.28 0.445 3.44 2.545 ;
+      RECT 5.835 0.445 6.36 0.485 ;
+      RECT 0.7 0.485 0.91 0.775 ;
+      RECT 5.81 0.485 6.36 0.605 ;
+      RECT 0.36 0.605 0.52 6.38 ;
+      RECT 5.81 0.605 6.02 0.775 ;
+      RECT 6.2 0.605 6.36 6.38 ;
+      RECT 0.725 0.775 0.885 1.015 ;
+      RECT 5.835 0.775 5.995 1.015 ;
+      RECT 2.89 0.905 3.1 1.195 ;
+      RECT 3.62 0.905 3.83 1.195 ;
+      RECT 1.09 1.185 1.25 1.595 ;
+      RECT 5.47 1.185 5.63 1.755 ;
+      RECT 2.915 1.195 3.075 1.755 ;
+      RECT 3.645 1.195 3.805 1.755 ;
+      RECT 0.725 1.595 1.25 1.755 ;
+      RECT 5.63 1.595 5.995 1.755 ;
+      RECT 1.43 1.745 1.64 2.035 ;
+      RECT 5.08 1.745 5.29 2.035 ;
+      RECT 0.725 1.755 0.885 5.385 ;
+      RECT 5.835 1.755 5.995 5.385 ;
+      RECT 1.09 1.975 1.25 2.585 ;
+      RECT 1.82 1.975 1.98 4.265 ;
+      RECT 2.55 1.975 2.71 2.165 ;
+      RECT 4.01 1.975 4.17 3.005 ;
+      RECT 4.74 1.975 4.9 4.265 ;
+      RECT 5.47 1.975 5.63 2.585 ;
+      RECT 1.455 2.035 1.615 3.015 ;
+      RECT 5.105 2.035 5.265 3.015 ;
+      RECT 2.525 2.165 2.735 2.455 ;
+      RECT 2.185 2.445 2.345 3.425 ;
+      RECT 2.915 2.445 3.075 2.585 ;
+      RECT 3.645 2.445 3.805 2.585 ;
+      RECT 4.375 2.445 4.535 3.425 ;
+      RECT 2.55 2.455 2.71 3.295 ;
+      RECT 1.065 2.585 1.275 2.875 ;
+      RECT 2.89 2.585 3.1 2.875 ;
+      RECT 3.62 2.585 3.83 2.875 ;
+      RECT 5.445 2.585 5.655 2.875 ;
+      RECT 2.915 2.875 3.075 3.015 ;
+      RECT 3.645 2.875 3.805 3.015 ;
+      RECT 3.985 3.005 4.195 3.295 ;
+      RECT 2.16 3.425 2.37 3.715 ;
+      RECT 4.35 3.425 4.56 3.715 ;
+      RECT 1.795 4.265 2.005 4.555 ;
+      RECT 2.89 4.265 3.1 4.555 ;
+      RECT 3.62 4.265 3.83 4.555 ;
+      RECT 4.715 4.265 4.925 4.555 ;
+      RECT 2.185 4.495 2.345 5.105 ;
+      RECT 4.375 4.495 4.535 5.525 ;
+      RECT 2.915 4.555 3.075 4.965 ;
+      RECT 3.645 4.555 3.805 4.965 ;
+      RECT 2.55 4.965 2.71 5.525 ;
+      RECT 3.28 4.965 3.44 7.35 ;
+      RECT 4.01 4.965 4.17 5.105 ;
+      RECT 1.065 5.105 1.275 5.395 ;
+      RECT 2.16 5.105 2.37 5.395 ;
+      RECT 3.985 5.105 4.195 5.395 ;
+      RECT 0.725 5.385 1.065 5.545 ;
+      RECT 5.47 5.385 5.655 5.815 ;
+      RECT 5.655 5.385 5.995 5.545 ;
+      RECT 1.065 5.395 1.25 5.545 ;
+      RECT 2.185 5.395 2.345 7.115 ;
+      RECT 4.01 5.395 4.17 6.375 ;
+      RECT 2.525 5.525 2.735 5.815 ;
+      RECT 4.35 5.525 4.56 5.815 ;
+      RECT 5.445 5.525 5.47 5.815 ;
+      RECT 1.09 5.545 1.25 5.955 ;
+      RECT 1.82 5.805 1.98 5.945 ;
+      RECT 4.74 5.805 4.9 5.945 ;
+      RECT 2.55 5.815 2.71 6.375 ;
+      RECT 4.375 5.815 4.535 7.115 ;
+      RECT 5.47 5.815 5.63 5.955 ;
+      RECT 1.795 5.945 2.005 6.235 ;
+      RECT 4.715 5.945 4.925 6.235 ;
+      RECT 1.82 6.235 1.98 6.375 ;
+      RECT 4.74 6.235 4.9 6.375 ;
+      RECT 0.36 6.38 0.885 6.54 ;
+      RECT 5.835 6.38 5.995 6.98 ;
+      RECT 5.995 6.38 6.36 6.54 ;
+      RECT 0.725 6.54 0.885 6.98 ;
+      RECT 1.455 6.545 1.615 7.35 ;
+      RECT 2.915 6.545 3.075 7.35 ;
+      RECT 3.645 6.545 3.805 7.35 ;
+      RECT 5.105 6.545 5.265 7.35 ;
+    LAYER Metal2 ;
+      RECT 0.23 0.53 0.95 0.73 ;
+      RECT 5.77 0.53 6.49 0.73 ;
+      RECT 0.34 0.95 6.38 1.15 ;
+      RECT 1.39 1.79 5.33 1.99 ;
+      RECT 2.485 2.21 4.72 2.41 ;
+      RECT 4.72 2.21 4.92 2.83 ;
+      RECT 1.025 2.63 2 2.83 ;
+      RECT 2.42 2.63 3.14 2.83 ;
+      RECT 3.58 2.63 4.3 2.83 ;
+      RECT 4.92 2.63 5.695 2.83 ;
+      RECT 1.8 2.83 2 3.25 ;
+      RECT 2 3.05 4.235 3.25 ;
+      RECT 1.9 3.47 4.82 3.67 ;
+      RECT 1.755 4.31 3.14 4.51 ;
+      RECT 3.58 4.31 4.965 4.51 ;
+      RECT 0.34 4.73 6.38 4.93 ;
+      RECT 1.025 5.15 4.235 5.35 ;
+      RECT 2.485 5.57 5.695 5.77 ;
+      RECT 0.34 5.99 6.38 6.19 ;
+    LAYER Metal3 ;
+      RECT 2.995 2.63 3.14 2.83 ;
+      RECT 3.58 2.63 3.725 2.83 ;
+  END
+END qs_xor2_sabl_1
 
 END LIBRARY

@@ -72,7 +72,7 @@ def via2(cv, x, y):
         cv.box(m, x - h - R["Vn_c1"], y - h - R["Vn_c"], x + h + R["Vn_c1"], y + h + R["Vn_c"])
 
 
-# Half sizes of the landing pads drawn above, used by the router's spacing model.
+# Half sizes of the landing pads drawn above (spacing of wiring next to them).
 M1_PAD = (R["V1_a"] / 2 + R["V1_c"], R["V1_a"] / 2 + R["V1_c1"])        # (half w, half h)
 M2_PAD = (R["V1_a"] / 2 + R["Vn_c1"], R["V1_a"] / 2 + R["Vn_c"])
 M1_WIRE = R["M1_a"]

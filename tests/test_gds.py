@@ -5,6 +5,7 @@ import klayout.db as db
 import pytest
 
 from qs import paths
+from qs.cells import CELLS
 from qs.rules import LAYERS, SITE, SLICE_H, TRACK
 from qs.views import gds as gdsview
 
@@ -43,17 +44,19 @@ def test_slice_frame(cell):
     m1 = texts(ly, cell, "Metal1.text")
     assert m1["VSS"].text.y * dbu == pytest.approx(0, abs=TRACK / 2)
     assert m1["VDD"].text.y * dbu == pytest.approx(SLICE_H, abs=TRACK / 2)
-    # clock spine: a vertical Metal2 pin
-    clk = [s.box for s in shapes(ly, cell, "Metal2.pin")]
-    assert len(clk) == 1 and clk[0].height() > 4 * clk[0].width()
+    # clock spines: vertical Metal2 pins labelled CLK on the first and last site columns
+    clk = sorted((s.box for s in shapes(ly, cell, "Metal2.pin")), key=lambda b: b.left)
+    assert len(clk) == 2 and all(b.height() > 4 * b.width() for b in clk)
+    assert [b.center().x * dbu for b in clk] == pytest.approx([SITE / 2, w - SITE / 2])
+    assert set(texts(ly, cell, "Metal2.text")) == {"CLK"}
     # dual-rail data on Metal3, centred on the track grid
     m3 = texts(ly, cell, "Metal3.text")
     assert set(m3) == {"A", "A_N", "B", "B_N", "Y", "Y_N"}
     for name, t in m3.items():
         k = (t.text.y * dbu - TRACK / 2) / TRACK
         assert k == pytest.approx(round(k), abs=1e-6), f"{name} is off the track grid"
-    # inner nodes keep their names
-    assert {"n1", "n2"} <= set(m1)
+    # every internal node is labelled, so it keeps its name
+    assert set(CELLS[cell]["nodes"]) <= set(m1)
     # own taps: P+ Activ strip at VSS and N+ in NWell at VDD
     act = db.Region(ly.cell(cell).shapes(ly.layer(*LAYERS["Activ.drawing"])))
     psd = db.Region(ly.cell(cell).shapes(ly.layer(*LAYERS["pSD.drawing"])))
@@ -61,3 +64,23 @@ def test_slice_frame(cell):
     edge = lambda y: db.Region(db.Box(0, int((y - 0.01) / dbu), box.right, int((y + 0.01) / dbu)))
     assert not (act & psd & edge(0)).is_empty(), "no ptap at VSS"
     assert not ((act - psd) & nw & edge(SLICE_H)).is_empty(), "no ntap at VDD"
+
+
+def test_halves_mirror(cell):
+    """True and false halves are mirror images on every device layer."""
+    from qs.signoff import symmetry
+    assert symmetry.asymmetric(paths.BUILD / "gds" / f"{cell}.gds", cell) == {}
+
+
+def test_mirror_check_can_fail(tmp_path):
+    """One contact moved by a grid step in a copy breaks the symmetry."""
+    from qs.cells import NAMES
+    from qs.signoff import symmetry
+    cell = NAMES[0]
+    ly = db.Layout()
+    ly.read(str(paths.BUILD / "gds" / f"{cell}.gds"))
+    cont = ly.cell(cell).shapes(ly.layer(*LAYERS["Cont.drawing"]))
+    s = next(iter(cont.each()))
+    s.box = s.box.moved(5, 0)
+    ly.write(str(tmp_path / "moved.gds"))
+    assert set(symmetry.asymmetric(tmp_path / "moved.gds", cell)) == {"Cont.drawing"}

@@ -7,7 +7,6 @@ import klayout.db as db
 
 from qs import paths
 from qs.rules import LAYERS, RULES as R
-from qs.route import M1
 
 
 def _load(cell):
@@ -76,13 +75,13 @@ def rails_swapped(cell, a="A", b="A_N"):
 
 
 def node_cut(cell, net="n1"):
-    """Cut a labelled inner node: remove every Via1 the router placed on it."""
+    """Cut a labelled inner node: remove every Via1 the cell's wiring places on it."""
+    from qs.rules import track_y
     from qs.views.gds import generate
     _, sc = generate(cell)
-    vias = [shape for lay, shape, n in sc.router.shapes if lay == "via1" and n == net]
-    wires = [shape for lay, shape, n in sc.router.shapes if lay == M1 and n == net]
-    if not vias and not wires:
-        raise RuntimeError(f"{net} has no routed connection to cut")
+    vias = [(sc.x(h), track_y(k)) for n, h, k in sc.vias if n == net]
+    if not vias:
+        raise RuntimeError(f"{net} has no via to cut")
     ly, top = _load(cell)
     li = _layer(ly, "Via1.drawing")
     for s in list(top.shapes(li).each()):

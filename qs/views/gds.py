@@ -46,6 +46,33 @@ def array(layout, cell, width, cols=3):
     return top
 
 
+MIXED = "qs_mixed_array"
+
+
+def mixed_array(cells=NAMES):
+    """Every cell of the list abutting every other, in the three row kinds of
+    `array` (as drawn, mirrored about X, flipped about Y), the order reversed
+    in the flipped row so each cell meets a different neighbour."""
+    ly = draw.new_layout()
+    widths = {}
+    for c in cells:
+        spec = importlib.import_module(f"qs.cells.{c}").SPEC
+        sc = SliceCell(spec)
+        sc.build(ly)
+        widths[c] = sc.width
+    top = ly.create_cell(MIXED)
+    H = int(round(SLICE_H / draw.DBU))
+    for trans, y, order in ((db.Trans.R0, 0, cells), (db.Trans.M0, 2 * H, cells),
+                            (db.Trans.M90, 2 * H, cells[::-1])):
+        x = 0
+        for c in order:
+            W = int(round(widths[c] / draw.DBU))
+            top.insert(db.CellInstArray(ly.cell(c).cell_index(),
+                                        db.Trans(trans, x + (W if trans == db.Trans.M90 else 0), y)))
+            x += W
+    return write(ly, paths.build("gds") / f"{MIXED}.gds")
+
+
 def build(cell):
     ly, sc = generate(cell)
     out = paths.build("gds")
@@ -59,6 +86,8 @@ def main(argv):
     for cell in argv or NAMES:
         path, sc = build(cell)
         print(f"{path}  {sc.width:.2f} x {SLICE_H:.2f} um")
+    if not argv:
+        print(mixed_array())
 
 
 if __name__ == "__main__":
