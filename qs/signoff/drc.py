@@ -14,14 +14,18 @@ def violations(lyrdb):
     return {c.name(): c.num_items() for c in db.each_category() if c.num_items()}
 
 
-def run(gds, topcell, run_dir):
-    """Run the kit's DRC; return {rule: count} (empty when clean). Fails loudly if it did not run."""
+def run(gds, topcell, run_dir, threads=1):
+    """Run the kit's DRC; return {rule: count} (empty when clean). Fails loudly if it did not run.
+
+    The deck's thread count (its --density_thr switch sets it for every rule)
+    defaults to one: runs are parallel as processes, and KLayout's tiling
+    threads were seen to crash (signal 11) on a loaded 8-core host."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     for old in run_dir.glob("*.lyrdb"):
         old.unlink()
     cmd = [paths.PYTHON_EXE, str(paths.DRC_SCRIPT), f"--path={gds}", f"--topcell={topcell}",
-           "--no_density", f"--run_dir={run_dir}"]
+           "--no_density", f"--density_thr={threads}", f"--run_dir={run_dir}"]
     p = subprocess.run(cmd, capture_output=True, text=True)
     (run_dir / "run_drc.out").write_text(p.stdout + p.stderr)
     dbs = sorted(run_dir.glob("*.lyrdb"))

@@ -15,7 +15,7 @@ Netlist: `build/pex/qs_and2_sabl_1.spice`
 | Y | 1.760 | 1.188 | 2.948 | Y_N | 0.05 | ok |
 | Y_N | 1.762 | 1.188 | 2.949 | Y | 0.05 | ok |
 
-One ngspice run, 25 terminal measurements, 0.6 s.
+One ngspice run, 25 terminal measurements, 0.7 s.
 
 ## qs_xor2_sabl_1
 
