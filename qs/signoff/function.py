@@ -57,27 +57,41 @@ def fmt(value):
 
 # ---- timing shared by both simulators ---------------------------------------
 
-def clk_rise(k):
-    return k * PERIOD + HALF
+# Every timing function takes the phase length `half` (default HALF, the
+# function bench's and the Icarus bench's); the memory bench passes its own.
+
+def clk_rise(k, half=HALF):
+    """CLK 50 % rising (start of evaluation) of cycle k."""
+    return (2 * k + 1) * half
 
 
-def sample_times(k):
+def clk_fall(k, half=HALF):
+    """CLK 50 % falling (end of evaluation, start of the next precharge) of cycle k."""
+    return (2 * k + 2) * half
+
+
+def sample_times(k, half=HALF):
     """(precharge, evaluation) sample times of cycle k."""
-    return clk_rise(k) - SAMPLE, (k + 1) * PERIOD - SAMPLE
+    return clk_rise(k, half) - SAMPLE, clk_fall(k, half) - SAMPLE
 
 
-def events(cell, values):
+def describe(cell, desc=None):
+    """The cell's entry in the cell list, or `desc` for a gate outside it (same keys)."""
+    return desc if desc is not None else CELLS[cell]
+
+
+def events(cell, values, half=HALF, desc=None):
     """{pin: [(t50, level)]} for CLK and every input rail; all start low at t=0."""
-    c = CELLS[cell]
+    c = describe(cell, desc)
     ev = {c["clock"]: []}
     for pair in c["inputs"]:
         for rail in pair:
             ev[rail] = []
     for k, val in enumerate(values):
-        ev[c["clock"]] += [(clk_rise(k), 1), ((k + 1) * PERIOD, 0)]
+        ev[c["clock"]] += [(clk_rise(k, half), 1), (clk_fall(k, half), 0)]
         for bit, (t, f) in zip(val, c["inputs"]):
             on = t if bit else f
-            ev[on] += [(clk_rise(k) + LAG, 1), ((k + 1) * PERIOD + LAG, 0)]
+            ev[on] += [(clk_rise(k, half) + LAG, 1), (clk_fall(k, half) + LAG, 0)]
     return ev
 
 
@@ -91,9 +105,15 @@ def pwl(points, vdd):
     return "PWL(" + " ".join(s) + ")"
 
 
-def deck(cell, netlist_path, corner, values, save, tstop, data="wave.txt"):
-    """Transient deck: ideal supply VDD (its current is the cell's), PWL drive, CLOAD on outputs."""
-    c = CELLS[cell]
+def deck(cell, netlist_path, corner, values, save, tstop, data="wave.txt",
+         half=HALF, desc=None, tmax=TSTEP, options=""):
+    """Transient deck: ideal supply VDD (its current is the cell's), PWL drive, CLOAD on outputs.
+
+    Sources are named V<pin> (VCLK, VA, ...), so i(vclk) is the CLK pin's current.
+    half, desc: see events(); tmax: largest time step; options: extra
+    `.option` line(s) (solver tolerances of a bench that needs them).
+    """
+    c = describe(cell, desc)
     vdd = spice.CORNERS[corner]["vdd"]
     conn = {p: p.lower() for p in [c["clock"], *c["outputs"]] + [r for pr in c["inputs"] for r in pr]}
     conn.update(VDD="vdd", VSS="0")
@@ -101,12 +121,14 @@ def deck(cell, netlist_path, corner, values, save, tstop, data="wave.txt"):
              f".include {Path(netlist_path).resolve()}",
              spice.instance("X1", cell, netlist_path, conn),
              f"VDD vdd 0 {vdd}"]
-    for pin, pts in events(cell, values).items():
+    for pin, pts in events(cell, values, half, desc).items():
         lines.append(f"V{pin} {pin.lower()} 0 {pwl(pts, vdd)}")
     for o in c["outputs"]:
         lines.append(f"C{o} {o.lower()} 0 {CLOAD}")
+    if options:
+        lines.append(options)
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"tran {TSTEP} {tstop} 0 {TSTEP}",
+              f"tran {TSTEP} {tstop} 0 {tmax}",
               f"wrdata {data} " + " ".join(save), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
