@@ -1,29 +1,169 @@
-"""Memory effect, energy and delay over all (previous, current) pairs; rewrites the report."""
+"""Memory-effect bench at 100 MHz on every cell's extracted netlist and on the kit's WDDL pair.
+
+Checks (hard): 16 pairs measured, the function-named output rises in every
+evaluation and the other stays low, every output settles within 2 % of its
+rail before each phase ends (typ and slow), the plain form shows a memory
+effect of at least 50 mV. Goals (qs.unmet.goal: a miss needs its UNMET.md
+row): NED <= 1 %, CLK->Y and CLK->Y_N within 5 % of each other, delay
+spread over the 16 pairs <= 5 %. Every threshold is the function in
+qs.signoff.memory that the just-past cases at the bottom call too.
+"""
+import itertools
 import math
+import re
 
 import pytest
 
-from qs import paths
+from qs import paths, unmet
 from qs.cells import CELLS
-from qs.signoff import memory, spice
+from qs.signoff import function, memory, spice, wddl
+
+CORNERS = memory.CORNERS
+_RESULTS = {}
 
 
-@pytest.mark.parametrize("corner", ["typ", "slow"])
-def test_memory(kit, cell, corner):
-    net = spice.pex_netlist(cell)
-    if not net.is_file():
-        pytest.fail(f"{net} missing: run the extraction first (make pex)")
-    res = memory.measure(cell, net, corner, paths.build("memory", "runs", cell, corner))
-    n = len(res["rows"])
-    assert n == 4 ** len(CELLS[cell]["inputs"])
-    figs = [res["ned"], res["nsd"], res["memory_effect_mV"]] + [
-        r[k] for r in res["rows"] for k in r if k not in ("prev", "cur", "out")]
+def result(gate, corner):
+    """The bench's result for gate x corner, measured once per session, stored and reported."""
+    if (gate, corner) not in _RESULTS:
+        if gate in wddl.GATES:
+            net = wddl.netlist(gate)
+        else:
+            net = spice.pex_netlist(gate)
+            if not net.is_file():
+                pytest.fail(f"{net} missing: run the extraction first (make pex)")
+        res = memory.measure(gate, net, corner, paths.build("memory", "runs", gate, corner))
+        before = memory.REPORT.stat().st_mtime_ns if memory.REPORT.exists() else -1
+        path = memory.write_report(res)
+        assert path.stat().st_mtime_ns > before
+        assert f"## {gate} {corner}" in path.read_text()
+        _RESULTS[gate, corner] = res
+    return _RESULTS[gate, corner]
+
+
+def bench_sound(res):
+    """What every gate must show for the bench's figures to mean anything."""
+    d = memory.desc(res["gate"])
+    assert res["period_ns"] == pytest.approx(10.0)
+    assert len(res["rows"]) == 4 ** len(d["inputs"])
+    vals = [function.fmt(v) for v in itertools.product((0, 1), repeat=len(d["inputs"]))]
+    assert sorted((r["prev"], r["cur"]) for r in res["rows"]) == [(p, c) for p in vals for c in vals]
+    figs = [res["ned"], res["nsd"], res["E_mean_fJ"], res["Eclk_mean_fJ"]] + [
+        r[k] for r in res["rows"] for k in r if k not in ("prev", "cur", "out", "expected")]
     assert all(math.isfinite(x) for x in figs), res["rows"]
-    assert all(r["out"] for r in res["rows"]), "an evaluation without a rising output"
-    if CELLS[cell]["form"] == "plain":
-        # the unprotected form must show the effect the switched forms remove
-        assert res["memory_effect_mV"] >= 50, res["memory_spread_V"]
-    before = memory.REPORT.stat().st_mtime_ns if memory.REPORT.exists() else -1
-    path = memory.write_report(res)
-    assert path.stat().st_mtime_ns > before
-    assert f"## {cell} {corner}" in path.read_text()
+    assert not res["function_errors"], "\n".join(res["function_errors"][:20])
+    assert all(r["out"] == r["expected"] for r in res["rows"]), res["rows"]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_memory(kit, cell, corner):
+    bench_sound(result(cell, corner))
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_settle(kit, cell, corner):
+    res = result(cell, corner)
+    assert not res["settle_errors"], f"{len(res['settle_errors'])} late outputs:\n" + \
+        "\n".join(res["settle_errors"][:20])
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_memory_effect_plain(kit, cell, corner):
+    """The unprotected form must show the effect the switched forms remove."""
+    if CELLS[cell]["form"] != "plain":
+        pytest.skip("not the plain form")
+    res = result(cell, corner)
+    assert not res["missing_inner"], f"inner nodes {res['missing_inner']} not in {res['netlist']}"
+    assert memory.memory_ok(res["memory_effect_mV"]), res["memory_spread_V"]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_ned_goal(kit, cell, corner):
+    res = result(cell, corner)
+    bad = unmet.goal(f"NED <= 1 %: {cell} {corner}", res["ned"] * 100, memory.ned_ok(res["ned"]))
+    assert bad is None, bad
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_delay_goals(kit, cell, corner):
+    res = result(cell, corner)
+    y, yn = res["delay_Y_ps"], res["delay_YN_ps"]
+    delays = [r["delay_ps"] for r in res["rows"]]
+    bad = [unmet.goal(f"CLK->Y vs CLK->Y_N within 5 %: {cell} {corner}",
+                      res["delay_balance_pct"], memory.within_pct(y, yn)),
+           unmet.goal(f"delay spread over the 16 pairs <= 5 %: {cell} {corner}",
+                      res["delay_spread_pct"], memory.spread_ok(delays))]
+    assert not any(bad), [b for b in bad if b]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("gate", wddl.NAMES)
+def test_wddl(kit, gate, corner):
+    """The kit's WDDL pair through the same bench: sound figures, beside ours in the report."""
+    res = result(gate, corner)
+    bench_sound(res)
+    assert not res["settle_errors"], "\n".join(res["settle_errors"][:20])
+    assert res["area_um2"] == pytest.approx(
+        sum(w * h for w, h in (wddl.lef_size(p[1]) for p in wddl.GATES[gate]["parts"])))
+    text = memory.REPORT.read_text()
+    summary = text.split("## Summary")[1].split("\n## ")[0]
+    assert f"| {gate} | wddl | {corner} |" in summary
+
+
+def test_wddl_has_no_clk(kit):
+    """The composed WDDL gates leave CLK unconnected (so their CLK energy is 0)."""
+    for gate in wddl.NAMES:
+        net = wddl.netlist(gate)
+        assert spice.subckt_ports(net, gate) == wddl.PINS
+        assert "clk" not in memory.netlist_nodes(net, gate)
+
+
+def test_bench_can_fail(kit):
+    """The bench's own checks fire: outputs swapped -> function errors; a phase far too
+    short for the cell -> settle errors."""
+    net = spice.cdl_netlist("qs_and2_sabl_1")
+    swapped = paths.build("memory", "selftest") / "swapped.spice"
+    text = net.read_text()
+    # the nets Y and Y_N trade names everywhere: the pins stay, the function is inverted
+    swapped.write_text(re.sub(r"\bY(_N)?\b", lambda m: "Y" if m.group(1) else "Y_N", text))
+    assert swapped.read_text() != text
+    d = paths.build("memory", "selftest")
+    res = memory.measure("qs_and2_sabl_1", swapped, "typ", d / "swapped", half=function.HALF)
+    assert res["function_errors"] and all(r["out"] != r["expected"] for r in res["rows"])
+    res = memory.measure("qs_and2_sabl_1", net, "slow", d / "short", half=0.3e-9)
+    assert res["settle_errors"]
+
+
+# ---- just past each threshold: the same functions the checks above use ---------------------------
+
+def test_ned_threshold():
+    assert not memory.ned_ok(0.0101)
+    assert memory.ned_ok(0.0099)
+
+
+def test_memory_effect_threshold():
+    assert not memory.memory_ok(49.9)
+    assert memory.memory_ok(50.1)
+
+
+def test_delay_thresholds():
+    assert not memory.within_pct(100.0, 94.9)       # 5.1 %, second smaller
+    assert not memory.within_pct(94.9, 100.0)       # 5.1 %, first smaller
+    assert memory.within_pct(100.0, 95.1)           # 4.9 %
+    assert memory.within_pct(95.1, 100.0)
+    assert not memory.spread_ok([97.0, 100.0, 94.9, 99.0])
+    assert memory.spread_ok([97.0, 100.0, 95.1, 99.0])
+    assert memory.spread_pct([100.0, 94.9]) == pytest.approx(5.1)
+
+
+@pytest.mark.parametrize("vdd", [1.2, 1.08])
+def test_settle_threshold(vdd):
+    for rail in (0.0, vdd):
+        assert not memory.settled(rail + 0.021 * vdd, rail, vdd)    # 2.1 % above
+        assert not memory.settled(rail - 0.021 * vdd, rail, vdd)    # 2.1 % below
+        assert memory.settled(rail + 0.019 * vdd, rail, vdd)
+        assert memory.settled(rail - 0.019 * vdd, rail, vdd)
+
+
+def test_logic_threshold():
+    assert memory.is_high(0.51 * 1.2, 1.2)
+    assert not memory.is_high(0.49 * 1.2, 1.2)
