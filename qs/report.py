@@ -1,9 +1,13 @@
-"""The README's cell table: area from the GDS, energy per cycle from the memory-effect bench.
+"""The README's cell table: the memory-effect bench's summary of each cell at typ.
+
+Area comes from the GDS boundary (area() below, which the bench stores in its
+summary), energies, NED, NSD, memory effect and delays from the bench's stored
+result (build/memory/<cell>_typ.json, qs.signoff.memory). A cell without one
+gets a "not measured" row, which tests/test_report.py refuses.
 
 `python3 -m qs.report` rewrites the table between the README markers;
 tests/test_report.py requires the committed README to carry the same figures.
 """
-import json
 import re
 
 import klayout.db as db
@@ -22,21 +26,30 @@ def area(cell):
     return b.width() * ly.dbu, b.height() * ly.dbu
 
 
-def energy(cell, corner="typ"):
-    d = json.loads((paths.BUILD / "memory" / f"{cell}_{corner}.json").read_text())
-    e = [r["E_fJ"] for r in d["rows"]]
-    return sum(e) / len(e), min(e), max(e), d["ned"], d["memory_effect_mV"]
+NOT_MEASURED = "not measured"
+HEADER = ["| cell | form | W x H (um) | area (um2) | E/cycle from VDD, mean [min..max] (fJ) "
+          "| E CLK pin (fJ) | NED | NSD | memory effect (mV) | CLK->Y / CLK->Y_N (ps) |",
+          "|---|---|---|---|---|---|---|---|---|---|"]
+
+
+def _n(x, spec):
+    return "n/a" if x is None or x != x else format(x, spec)
+
+
+def row(cell, corner="typ"):
+    from qs.signoff import memory
+    r = memory.load(cell, corner)
+    if r is None:
+        return f"| {cell} | {CELLS[cell]['form']} | {NOT_MEASURED} (no {corner} result of the memory bench) |"
+    size = (f"{r['width_um']:.2f} x {r['height_um']:.2f}" if r["width_um"] is not None else "n/a")
+    return (f"| {cell} | {r['form']} | {size} | {_n(r['area_um2'], '.1f')} "
+            f"| {r['E_mean_fJ']:.1f} [{r['E_min_fJ']:.1f}..{r['E_max_fJ']:.1f}] | {r['Eclk_mean_fJ']:.2f} "
+            f"| {r['ned']:.4f} | {r['nsd']:.4f} | {_n(r['memory_effect_mV'], '.0f')} "
+            f"| {_n(r['delay_Y_ps'], '.0f')} / {_n(r['delay_YN_ps'], '.0f')} |")
 
 
 def table():
-    rows = ["| cell | form | W x H (um) | area (um2) | E/cycle at 1.2 V, mean [min..max] (fJ) | NED | memory effect (mV) |",
-            "|---|---|---|---|---|---|---|"]
-    for c in NAMES:
-        w, h = area(c)
-        mean, lo, hi, ned, mem = energy(c)
-        rows.append(f"| {c} | {CELLS[c]['form']} | {w:.2f} x {h:.2f} | {w * h:.1f} | "
-                    f"{mean:.1f} [{lo:.1f}..{hi:.1f}] | {ned:.3f} | {mem:.0f} |")
-    return "\n".join(rows)
+    return "\n".join(HEADER + [row(c) for c in NAMES])
 
 
 def readme_table(text):

@@ -23,14 +23,21 @@ package the mission names is served here; no substitute was needed.
 ## Cells
 
 <!-- cell-table -->
-| cell | form | W x H (um) | area (um2) | E/cycle at 1.2 V, mean [min..max] (fJ) | NED | memory effect (mV) |
-|---|---|---|---|---|---|---|
-| qs_and2_sabl_1 | plain | 6.72 x 7.56 | 50.8 | 46.2 [45.0..47.0] | 0.044 | 189 |
+| cell | form | W x H (um) | area (um2) | E/cycle from VDD, mean [min..max] (fJ) | E CLK pin (fJ) | NED | NSD | memory effect (mV) | CLK->Y / CLK->Y_N (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| qs_and2_sabl_1 | plain | 6.72 x 7.56 | 50.8 | 45.1 [43.6..46.1] | 1.07 | 0.0525 | 0.0215 | 189 | 520 / 449 |
+| qs_xor2_sabl_1 | plain | not measured (no typ result of the memory bench) |
 <!-- /cell-table -->
 
-Energy: supply energy of one clock period (evaluation and the precharge after
-it) on the Magic-extracted netlist, over all 16 (previous, current) input
-pairs; NED = (Emax - Emin) / Emax. Full table: reports/memory_effect.md.
+Figures at typ (1.2 V, 25 C) from the memory-effect bench on the
+Magic-extracted netlist at 100 MHz (10 ns period, rails lagging CLK by
+150 ps, 5 fF on each output), over all 16 (previous, current) input pairs.
+E/cycle from VDD: supply energy of one period (evaluation and the precharge
+after it); E CLK pin: net energy the CLK source delivers over the same
+period; NED = (Emax - Emin) / Emax, NSD = sigma(E) / mean(E); CLK->Y /
+CLK->Y_N: CLK 50 % to the rising output 50 % (with the 150 ps input lag),
+mean over the pairs where that output rises. Full tables, slow corner and
+the kit's WDDL pair beside each cell: reports/memory_effect.md.
 
 ## The slice
 
