@@ -14,14 +14,15 @@ ordered pair (previous, current) once; each value is held for HOLD = 2
 cycles, and a pair is measured in the first cycle of its current value, so
 it is preceded by 2 cycles of its previous value (the cycle before those
 carries some other value). Why 2 is enough: every inner node of these DPDNs
-is tied to D or DN in every evaluation, so the evaluation just before sets
-its charge. Measured on the old extracted and2 and on the xor2 CDL (typ and
-slow): with 1 or 2 cycles of the previous value after any third value, the
-inner nodes at the start of the current evaluation agree within 0.1 mV and
-the energy within 0.03 fJ (solver noise); HOLD = 2 leaves a cycle of margin
-for a layout whose node floats longer. Cost: 17 x 2 = 34 cycles per gate and
-corner against 16 x 3 = 48 for one run per pair (2 settling cycles + the
-pair), and no repeated ngspice start-up. The sequence is cut into CHUNKS = 2
+is tied to D, DN or F in every evaluation, so the evaluation just before
+sets its charge. Measured on the old extracted and2 and the and2 and xor2
+CDL, typ and slow: with 1 or 2 cycles of the previous value after any third
+value, the inner nodes at the start of the current evaluation agree within
+0.1 mV and the energy within 0.03 fJ (solver noise); HOLD = 2 leaves a cycle
+of margin for a layout whose node floats longer. Cost: 17 x 2 = 34 cycles
+(36 with the cut below) per gate and corner against 16 x 3 = 48 for one run
+per pair (2 settling cycles + the pair), and 2 ngspice start-ups instead of
+16. The sequence is cut into CHUNKS = 2
 runs (pairs 0-7 and 8-15; each run starts with HOLD cycles of its first
 value, one extra value per cut), which run side by side: a gate x corner
 then takes one run's time on 2 cores. CHUNKS is fixed, not taken from the
@@ -29,10 +30,11 @@ core count, so every machine gets the same figures.
 
 Solver: the kit's PSP devices leave the step control to the default charge
 tolerance (chgtol 1e-14 C, ten times a 1 fF node's full swing), which let
-the energy wander by 1 % against a 0.5 ps reference. With reltol 1e-6 and
-chgtol 1e-18 (OPTIONS), tmax 50 ps, the energy is within 0.01 fJ of that
-reference, the inner nodes within 0.1 mV, at an eighth of the cost of a
-2 ps step limit.
+the energy wander by 1 % and the inner nodes by 6 mV against a 0.5 ps step
+limit (old and2 extraction, typ). With reltol 1e-6 and chgtol 1e-18
+(OPTIONS) and tmax 50 ps the energy is within 0.01 fJ of that reference and
+the inner nodes within 0.1 mV, in less than half the time a 2 ps step limit
+takes (which is itself 0.02 fJ off) and an eighth of the reference's.
 
 Measured per pair (cycle k = first cycle of the current value, t0 = CLK 50 %
 rising of its evaluation, window [t0, t0 + PERIOD] = evaluation + the
