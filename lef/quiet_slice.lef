@@ -176,11 +176,11 @@ MACRO qs_and2_sabl_1
       RECT 3.645 6.545 3.805 7.35 ;
       RECT 5.105 6.545 5.265 7.35 ;
     LAYER Metal2 ;
-      RECT 0.23 0.53 0.95 0.73 ;
-      RECT 5.77 0.53 6.49 0.73 ;
+      RECT 0.445 0.53 1.165 0.73 ;
+      RECT 5.555 0.53 6.275 0.73 ;
       RECT 0.34 0.95 6.38 1.15 ;
-      RECT 1.69 1.79 2.41 1.99 ;
-      RECT 5.04 1.79 5.76 1.99 ;
+      RECT 1.905 1.79 2.625 1.99 ;
+      RECT 4.825 1.79 5.545 1.99 ;
       RECT 2.485 2.21 4.72 2.41 ;
       RECT 4.72 2.21 4.92 2.83 ;
       RECT 1.025 2.63 2 2.83 ;
@@ -189,8 +189,8 @@ MACRO qs_and2_sabl_1
       RECT 2 3.05 4.235 3.25 ;
       RECT 1.39 3.47 3.14 3.67 ;
       RECT 3.58 3.47 5.185 3.67 ;
-      RECT 1.755 4.31 3.14 4.51 ;
-      RECT 3.58 4.31 4.965 4.51 ;
+      RECT 1.17 4.31 3.14 4.51 ;
+      RECT 3.58 4.31 5.55 4.51 ;
       RECT 0.34 4.73 6.38 4.93 ;
       RECT 1.025 5.15 4.235 5.35 ;
       RECT 2.485 5.57 5.695 5.77 ;
@@ -210,7 +210,7 @@ MACRO qs_xor2_sabl_1
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 2.995 3.47 3.725 3.67 ;
+        RECT 2.265 3.89 4.455 4.09 ;
     END
   END A
   PIN A_N
@@ -218,7 +218,7 @@ MACRO qs_xor2_sabl_1
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 2.995 1.79 3.725 1.99 ;
+        RECT 1.535 1.37 5.185 1.57 ;
     END
   END A_N
   PIN B
@@ -303,10 +303,14 @@ MACRO qs_xor2_sabl_1
       RECT 5.47 1.185 5.63 1.755 ;
       RECT 2.915 1.195 3.075 1.755 ;
       RECT 3.645 1.195 3.805 1.755 ;
+      RECT 1.43 1.325 1.64 1.615 ;
+      RECT 2.185 1.325 2.345 3.845 ;
+      RECT 4.375 1.325 4.535 3.845 ;
+      RECT 5.08 1.325 5.29 1.615 ;
       RECT 0.725 1.595 1.25 1.755 ;
       RECT 5.63 1.595 5.995 1.755 ;
-      RECT 1.43 1.745 1.64 2.035 ;
-      RECT 5.08 1.745 5.29 2.035 ;
+      RECT 1.455 1.615 1.615 4.135 ;
+      RECT 5.105 1.615 5.265 4.135 ;
       RECT 0.725 1.755 0.885 5.385 ;
       RECT 5.835 1.755 5.995 5.385 ;
       RECT 1.09 1.975 1.25 2.585 ;
@@ -315,13 +319,9 @@ MACRO qs_xor2_sabl_1
       RECT 4.01 1.975 4.17 3.005 ;
       RECT 4.74 1.975 4.9 4.265 ;
       RECT 5.47 1.975 5.63 2.585 ;
-      RECT 1.455 2.035 1.615 3.015 ;
-      RECT 5.105 2.035 5.265 3.015 ;
       RECT 2.525 2.165 2.735 2.455 ;
-      RECT 2.185 2.445 2.345 3.425 ;
       RECT 2.915 2.445 3.075 2.585 ;
       RECT 3.645 2.445 3.805 2.585 ;
-      RECT 4.375 2.445 4.535 3.425 ;
       RECT 2.55 2.455 2.71 3.295 ;
       RECT 1.065 2.585 1.275 2.875 ;
       RECT 2.89 2.585 3.1 2.875 ;
@@ -330,8 +330,8 @@ MACRO qs_xor2_sabl_1
       RECT 2.915 2.875 3.075 3.015 ;
       RECT 3.645 2.875 3.805 3.015 ;
       RECT 3.985 3.005 4.195 3.295 ;
-      RECT 2.16 3.425 2.37 3.715 ;
-      RECT 4.35 3.425 4.56 3.715 ;
+      RECT 2.16 3.845 2.37 4.135 ;
+      RECT 4.35 3.845 4.56 4.135 ;
       RECT 1.795 4.265 2.005 4.555 ;
       RECT 2.89 4.265 3.1 4.555 ;
       RECT 3.62 4.265 3.83 4.555 ;
@@ -374,28 +374,34 @@ MACRO qs_xor2_sabl_1
       RECT 3.645 6.545 3.805 7.35 ;
       RECT 5.105 6.545 5.265 7.35 ;
     LAYER Metal2 ;
-      RECT 0.23 0.53 0.95 0.73 ;
-      RECT 5.77 0.53 6.49 0.73 ;
+      RECT 0.445 0.53 1.165 0.73 ;
+      RECT 5.555 0.53 6.275 0.73 ;
       RECT 0.34 0.95 6.38 1.15 ;
-      RECT 1.39 1.79 5.33 1.99 ;
+      RECT 1.175 1.37 1.895 1.57 ;
+      RECT 4.825 1.37 5.545 1.57 ;
       RECT 2.485 2.21 4.72 2.41 ;
       RECT 4.72 2.21 4.92 2.83 ;
       RECT 1.025 2.63 2 2.83 ;
-      RECT 2.42 2.63 3.14 2.83 ;
-      RECT 3.58 2.63 4.3 2.83 ;
+      RECT 2.525 2.63 3.245 2.83 ;
+      RECT 3.475 2.63 4.195 2.83 ;
       RECT 4.92 2.63 5.695 2.83 ;
       RECT 1.8 2.83 2 3.25 ;
       RECT 2 3.05 4.235 3.25 ;
-      RECT 1.9 3.47 4.82 3.67 ;
-      RECT 1.755 4.31 3.14 4.51 ;
-      RECT 3.58 4.31 4.965 4.51 ;
+      RECT 1.905 3.89 2.625 4.09 ;
+      RECT 4.095 3.89 4.815 4.09 ;
+      RECT 1.17 4.31 3.14 4.51 ;
+      RECT 3.58 4.31 5.55 4.51 ;
       RECT 0.34 4.73 6.38 4.93 ;
       RECT 1.025 5.15 4.235 5.35 ;
       RECT 2.485 5.57 5.695 5.77 ;
       RECT 0.34 5.99 6.38 6.19 ;
     LAYER Metal3 ;
+      RECT 1.39 1.37 1.535 1.57 ;
+      RECT 5.185 1.37 5.33 1.57 ;
       RECT 2.995 2.63 3.14 2.83 ;
       RECT 3.58 2.63 3.725 2.83 ;
+      RECT 2.12 3.89 2.265 4.09 ;
+      RECT 4.455 3.89 4.6 4.09 ;
   END
 END qs_xor2_sabl_1
 

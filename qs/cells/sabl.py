@@ -41,12 +41,12 @@ DPDN_EDGE = ("pad_above", 6)
 LEFT = [
     # Y: R1 drain -> outer column -8 -> R4 drain; pin on Metal3 over R1's drain
     ("jog", "Y", ("R1", -7), -8, "bottom"), ("jog", "Y", ("R4", -7), -8, "bottom"), ("col", "Y", -8),
-    ("via", "Y", -7, 1), ("pin", "Y", 1, -7, -8, -6),
+    ("via", "Y", -7, 1), ("pin", "Y", 1, (-7,), -8, -6),
     # Z, outside the DPDN: R1 gate -> column -7 -> R4 gate MP4
     ("jog", "Z", ("R1", -6), -7, "top"), ("jog", "Z", ("R4", -6), -7, "bottom"), ("col", "Z", -7),
     ("col", "Z", -3),
     # D: R2 diffusion -> track 10 -> R3 diffusion
-    ("via", "D", -4, 10), ("col", "D", -4), ("m2", "D", 10, -4, -1), ("via", "D", -1, 10), ("col", "D", -1),
+    ("via", "D", -4, 10), ("col", "D", -4), ("m2", "D", 10, -6, -1), ("via", "D", -1, 10), ("col", "D", -1),
     # CLK: foot gates down to track 2, precharge gates on track 14
     ("via", "CLK", -1, 2), ("col", "CLK", -1), ("via", "CLK", -4, 14),
 ]

@@ -21,8 +21,8 @@ Wiring elements (net may be '@ROW:h', the net of that terminal):
                                 terminals in `rows`, default every row)
   ("rail", net, (row, h))       Metal1 from a terminal straight to its supply rail
   ("xclk", net, k)              Metal2 on track k from spine to spine
-  ("pin", net, k, h, h0, h1)    Via2 at (h, k) and a Metal3 pin on track k from
-                                column h0 to column h1
+  ("pin", net, k, hs, h0, h1)   Via2 at (h, k) for each h in hs and a Metal3 pin
+                                on track k from column h0 to column h1
   ("spine", net, k0, k1)        vertical Metal2 pins on the first and last site
                                 columns, from track k0 to track k1
 """
@@ -215,16 +215,10 @@ class SliceCell:
                 for x in self.spine_xs():
                     draw.pin(cv, "Metal2", net, x - hw2, track_y(k0) - hw2, x + hw2, track_y(k1) + hw2)
             elif kind == "pin":
-                _, _, k, h, h0, h1 = el
+                _, _, k, hs, h0, h1 = el
                 y = track_y(k)
-                draw.via2(cv, self.x(h), y)
-                # the via's Metal2 reaches its minimum area towards the pin's far end
-                # (the other side may be close to a neighbour's wire)
-                e = draw.M2_PAD[0]
-                n = draw.snap_up(R["Mn_d"] / R["Mn_a"])
-                x = self.x(h)
-                a, b = (x + e - n, x + e) if abs(self.x(h0) - x) > abs(self.x(h1) - x) else (x - e, x - e + n)
-                cv.box("Metal2.drawing", a, y - hw2, b, y + hw2)
+                for h in hs:
+                    draw.via2(cv, self.x(h), y)
                 draw.pin(cv, "Metal3", net, self.x(h0), y - hw2, self.x(h1), y + hw2)
             else:
                 raise ValueError(f"{self.name}: unknown wiring element {el}")
@@ -274,8 +268,8 @@ def mirror(elements, partner):
             (row, h), = a
             out.append((kind, p(net), (row, -h)))
         elif kind == "pin":
-            k, h, h0, h1 = a
-            out.append((kind, p(net), k, -h, -h1, -h0))
+            k, hs, h0, h1 = a
+            out.append((kind, p(net), k, tuple(-h for h in hs), -h1, -h0))
         else:
             raise ValueError(f"cannot mirror {el}")
     return out
