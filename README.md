@@ -52,10 +52,37 @@ convention is stated at the top of qs/signoff/balance.py).
   (LEF SITE `qs_slice`, lef/qs_slice_site.lef).
 - VSS and VDD on Metal1 along the bottom and top edge, each with its own ptap /
   ntap on every site; rows abut mirrored about X (VDD meets VDD).
-- Clock (precharge) as a vertical Metal2 pin on the first site column.
+- Clock (precharge) as vertical Metal2 pins on the first and the last site
+  column (one net, two spines: the clock wiring is as symmetric as the gate).
 - Dual-rail data pins on Metal3, centred on the 0.42 um tracks.
-- Inner DPDN nodes are labelled `n1`, `n2` and keep their names through LVS
-  and extraction.
+- Every internal node (sense nodes `Z`/`ZN`, DPDN outputs `D`/`DN`, foot `F`,
+  inner DPDN nodes `n1`/`n2`) is labelled and keeps its name through LVS and
+  extraction.
+
+## Balance: how an SABL gate is drawn
+
+Both gates share one template, `qs/cells/sabl.py` (14 sites, 6.72 x 7.56 um):
+
+    R4  Y MP4 VDD MP0 Z MP2 VDD  |  VDD MP3 ZN MP1 VDD MP5 Y_N      PMOS, under VDD
+    R3            Z MN0 D MN2 DN MN1 ZN                            sense amplifier NMOS
+    R2  P g D g Q g F g P g DN g Q                                  DPDN, one chain
+    R1  Y MN10 VSS   VSS MN9A F MN9B VSS   VSS MN11 Y_N             outputs, split foot
+
+- The device layers are exact mirror images about the cell's centre line
+  (a test XORs them with their mirror). The true half's wiring (Y, Z, D) is
+  written once and mirrored onto the false half (Y_N, ZN, DN).
+- Two pairs must cross the axis: the sense amplifier's cross-coupling and the
+  DPDN's second-level nodes. Each crossing pair is drawn point-symmetric: the
+  same lengths of Metal1 and Metal2 one track apart, with the same neighbours
+  (a CLK wire on track 11 under Z as on track 14 over ZN).
+- AND/NAND uses the fully connected DPDN (D and DN two devices each, n1 and n2
+  three each, every discharge two deep); XOR/XNOR the DPDN of Fig. 4b, which
+  maps onto itself, so its inputs mirror too. The XOR's A and A_N cross on
+  Metal3 two tracks clear of the n1/n2 wiring, their columns mirror each other
+  about D's column, so both rails couple alike to D, DN, n1 and n2.
+- Wiring is written explicitly on the grid (`qs/cells/slice.py` lists the
+  elements) rather than found by a router, so that mirror images stay mirror
+  images.
 
 ## Timing views
 
@@ -78,12 +105,13 @@ rules -> cells -> views -> sign-off -> reports:
 | `qs/rules.py` | the one rule table (kit values, kit names such as `M1_b`), layer map, slice grid |
 | `qs/draw.py` | drawing primitives: MOS chains, contacts, vias, taps, pins, labels |
 | `qs/frame.py` | the slice frame and its vertical budget, derived from the rules |
-| `qs/route.py` | grid router for the inside of a cell (Metal1 columns, Metal2 tracks) |
-| `qs/cells/` | the cell list (`__init__.py`) and one placement description per cell |
+| `qs/cells/` | the cell list (`__init__.py`), the slice cell builder (`slice.py`), the SABL template (`sabl.py`) and one description per cell |
 | `cdl/` | hand-written schematics (device sizes live here only) |
 | `qs/views/` | GDS, LEF, Liberty, Verilog writers; `lef/`, `lib/`, `verilog/` hold the committed views |
 | `qs/signoff/` | kit DRC and LVS, Magic extraction, ngspice benches, damaged copies |
 | `tests/` | one test file per sign-off step, in CI order |
 | `reports/` | short reports written by the benches |
 
-A new cell is a generator module in `qs/cells/`, a CDL file and a line in the cell list.
+A new cell is a description module in `qs/cells/` (an SABL gate: its DPDN
+chain and input wiring on the template), a CDL file and a line in the cell
+list; every check picks it up.
