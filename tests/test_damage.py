@@ -48,7 +48,8 @@ def test_lef_pin_moved_caught(cell):
 
 
 @pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C"])
-def test_liberty_delay_halved_caught(corner):
+def test_liberty_delay_halved_caught(corner, cell):
     lib = paths.LIB / f"quiet_slice_{corner}.lib"
-    diffs = liberty.compare(lib, damage.liberty_delay_halved(lib))
-    assert len(diffs) == 1 and "cell_rise" in diffs[0], f"Liberty check missed a halved delay: {diffs}"
+    diffs = liberty.compare(lib, damage.liberty_delay_halved(lib, cell))
+    assert len(diffs) == 1 and "cell_rise" in diffs[0] and f"cell({cell})" in diffs[0], \
+        f"Liberty check missed a halved delay of {cell}: {diffs}"

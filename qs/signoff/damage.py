@@ -106,14 +106,16 @@ def lef_pin_moved(cell, pin="A"):
     return out
 
 
-def liberty_delay_halved(lib_path):
-    """A copy of a Liberty file with the first value of the first cell_rise table halved."""
+def liberty_delay_halved(lib_path, cell=None):
+    """A copy of a Liberty file with the first value of the first cell_rise table
+    (of `cell`, or of the first cell) halved."""
     import re
     text = lib_path.read_text()
-    t = text.index("cell_rise")
+    start = text.index(f"cell ({cell})") if cell else 0
+    t = text.index("cell_rise", start)
     v = text.index("values", t)
     m = re.compile(r"[-+]?\d*\.\d+(?:[eE][-+]?\d+)?|\d+").search(text, text.index('"', v))
     half = f"{float(m.group()) / 2:.6g}"
-    out = paths.build("damage") / f"halved_{lib_path.name}"
+    out = paths.build("damage") / f"halved_{cell or 'first'}_{lib_path.name}"
     out.write_text(text[:m.start()] + half + text[m.end():])
     return out
