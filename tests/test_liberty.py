@@ -60,3 +60,70 @@ def test_tables_complete(corner, cell):
     leaks = g.find("leakage_power")
     assert len(leaks) == 1 + len(liberty.minterms(cell))
     assert all(float(x.attr("value")) > 0 for x in leaks)
+
+
+# ---- just past the comparison's limits: 1 % of the committed figure, 0.0005 ns for times ----
+# Each case changes one figure of a copy of a committed file; the comparison must
+# report exactly that figure past the limit and nothing just inside it.
+REL_CASES = [  # (group, attr, pick): a time table, an energy table, a pin capacitance
+    ("cell_rise", "values", "max"),
+    ("rise_power", "values", "max"),
+    ("pin", "capacitance", "first"),
+]
+
+
+def one_change(corner, cell, group, attr, pick, factor=1.0, delta=0.0):
+    from qs.signoff import damage
+    src = committed(corner)
+    copy, x, y = damage.liberty_figure_changed(src, cell, group, attr, pick, factor, delta)
+    return src, copy, x, y
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("group, attr, pick", REL_CASES)
+@pytest.mark.parametrize("factor", [1.0101, 0.9899], ids=["1.01pct_above", "1.01pct_below"])
+def test_compare_fails_1p01_pct_off(corner, cell, group, attr, pick, factor):
+    src, copy, x, y = one_change(corner, cell, group, attr, pick, factor)
+    if group in liberty.TIME_GROUPS:   # the relative limit must govern, not the 0.0005 ns one
+        assert abs(y - x) > 0.0005, f"{x} ns too small for a relative case"
+    diffs = liberty.compare(src, copy)
+    assert len(diffs) == 1 and f"cell({cell})" in diffs[0] and f"{x:g} != {y:g}" in diffs[0], diffs
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("group, attr, pick", REL_CASES)
+@pytest.mark.parametrize("factor", [1.0099, 0.9901], ids=["0.99pct_above", "0.99pct_below"])
+def test_compare_passes_0p99_pct_off(corner, cell, group, attr, pick, factor):
+    src, copy, x, y = one_change(corner, cell, group, attr, pick, factor)
+    assert y != x
+    assert liberty.compare(src, copy) == []
+
+
+# A time figure where 0.0005 ns is more than 1 %: the slew axis of a timing
+# table (index_1, input_net_transition; its first point is 0.0186 ns).
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("delta, caught", [(0.00051, True), (-0.00051, True), (0.00049, False), (-0.00049, False)],
+                         ids=["0.51ps_above", "0.51ps_below", "0.49ps_above", "0.49ps_below"])
+def test_compare_absolute_limit_on_times(corner, cell, delta, caught):
+    src, copy, x, y = one_change(corner, cell, "cell_rise", "index_1", "min", delta=delta)
+    assert 0.01 * x < 0.00049, f"{x} ns: the relative limit would govern"
+    diffs = liberty.compare(src, copy)
+    if caught:
+        assert len(diffs) == 1 and "cell_rise" in diffs[0] and "index_1" in diffs[0], diffs
+    else:
+        assert diffs == []
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_compare_absolute_limit_not_on_loads(corner, cell):
+    """The load axis of a timing table is in pF: 0.49 ps-sized change (0.00049) is 49 % of 0.001 pF."""
+    src, copy, x, y = one_change(corner, cell, "cell_rise", "index_2", "min", delta=0.00049)
+    assert 0.01 * x < 0.00049
+    diffs = liberty.compare(src, copy)
+    assert len(diffs) == 1 and "index_2" in diffs[0], diffs
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_compare_passes_unchanged_copy(corner, cell):
+    src, copy, x, y = one_change(corner, cell, "cell_rise", "values", "max", 1.0)
+    assert y == x and liberty.compare(src, copy) == []

@@ -1,8 +1,12 @@
 """Damaged copies of a built cell, each of which one sign-off check must catch.
 
-Every function reads build/gds/<cell>.gds, damages a copy and writes it to
-build/damage/<cell>/<name>.gds (top cell name unchanged).
+Every layout function reads build/gds/<cell>.gds, damages a copy and writes
+it to build/damage/<cell>/<name>.gds (top cell name unchanged); the view
+functions (LEF, Liberty) copy a committed view the same way, the DRC cases
+draw small rule layouts under build/drc_cases/. Nothing here is committed.
 """
+from pathlib import Path
+
 import klayout.db as db
 
 from qs import paths
@@ -119,3 +123,51 @@ def liberty_delay_halved(lib_path, cell=None):
     out = paths.build("damage") / f"halved_{cell or 'first'}_{lib_path.name}"
     out.write_text(text[:m.start()] + half + text[m.end():])
     return out
+
+
+def _liberty_number(text, start):
+    import re
+    return re.compile(r"[-+]?\d*\.\d+(?:[eE][-+]?\d+)?|[-+]?\d+(?:[eE][-+]?\d+)?").search(text, start)
+
+
+def liberty_figure_changed(lib_path, cell, group="cell_rise", attr="values", pick="max",
+                           factor=1.0, delta=0.0, name=None):
+    """A copy of a Liberty file with one figure of `cell` set to x * factor + delta.
+
+    The figure is in the first `group` of the cell: for a table group
+    (cell_rise, rise_power, ...) the largest (pick="max"), smallest ("min") or
+    first ("first") figure of its `attr` (values, index_1, index_2); for
+    group="pin" the simple attribute `attr` (e.g. capacitance) of the cell's
+    first input pin. Returns (path, x, new figure); the new figure is written
+    with 9 significant digits, so the change is the one asked for.
+    """
+    import re
+    text = Path(lib_path).read_text()
+    c0 = text.index(f"cell ({cell})")
+    c1 = text.find("\n  cell (", c0 + 1)
+    c1 = len(text) if c1 < 0 else c1
+    if group == "pin":
+        m = re.compile(rf"\n\s*{attr} : ").search(text, text.index("direction : input;", c0))
+        found = [_liberty_number(text, m.end())]
+    else:
+        g = text.index(f" {group} (", c0)
+        a = text.index(f"{attr} (", g)
+        end = text.index(")", text.index('"', a))
+        found, pos = [], text.index('"', a)
+        while True:
+            m = _liberty_number(text, pos)
+            if m is None or m.start() >= end:
+                break
+            found.append(m)
+            pos = m.end()
+    if not found or found[0].start() >= c1:
+        raise ValueError(f"no {group}/{attr} figure of {cell} in {lib_path}")
+    m = {"max": lambda: max(found, key=lambda m: float(m.group())),
+         "min": lambda: min(found, key=lambda m: float(m.group())),
+         "first": lambda: found[0]}[pick]()
+    x = float(m.group())
+    new = float(f"{x * factor + delta:.9g}")
+    tag = name or f"{group}_{attr}_{pick}_x{factor:g}_d{delta:g}"
+    out = paths.build("damage", cell) / f"{tag}_{Path(lib_path).name}"
+    out.write_text(text[:m.start()] + f"{new:.9g}" + text[m.end():])
+    return out, x, new

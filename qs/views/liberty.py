@@ -492,17 +492,40 @@ def values(g):
     return [numbers(r) for r in g.attr("values")]
 
 
+TIME_VARIABLES = ("input_net_transition", "input_transition_time")   # template axes in time units
+
+
+def time_axes(lib):
+    """{template name: {"index_1", "index_2"} subset whose axis is a time} of a read library."""
+    out = {}
+    for g in lib.groups:
+        if g.kind in ("lu_table_template", "power_lut_template"):
+            out[g.args] = {f"index_{i}" for i in (1, 2, 3) if g.attr(f"variable_{i}") in TIME_VARIABLES}
+    return out
+
+
 def compare(committed_path, fresh_path, rel=0.01, abs_ns=0.0005):
     """Differences between two Liberty files: structure, strings, and figures outside
-    `rel` (or, for times in ns, outside `abs_ns` as well)."""
-    diffs = []
+    `rel` of the committed figure (or, for times in ns, outside `abs_ns` as well).
 
-    def walk(a, b, where, timed):
-        timed = timed or a.kind in TIME_GROUPS
+    A fresh figure y passes against the committed figure x when
+    |y - x| <= rel * |x|, the committed value being the reference (so 1.01 %
+    above fails as 1.01 % below does), or, for a time, when |y - x| <= abs_ns.
+    Times are the `values` of a timing table (TIME_GROUPS: cell_rise, ...)
+    and those of its index axes whose template variable is a transition
+    time; a load axis (pF) of the same table gets the relative test only."""
+    diffs = []
+    committed, fresh = read(committed_path), read(fresh_path)
+    axes = time_axes(committed)
+
+    def walk(a, b, where, table):
+        if a.kind in TIME_GROUPS:
+            table = axes.get(a.args, set()) | {"values"}
         if [k for k, _ in a.attrs] != [k for k, _ in b.attrs]:
             diffs.append(f"{where}: attributes {[k for k, _ in a.attrs]} != {[k for k, _ in b.attrs]}")
         for (k, va), (_, vb) in zip(a.attrs, b.attrs):
             na, nb = numbers(va), numbers(vb)
+            timed = k in table
             if na is None or nb is None:
                 if va != vb:
                     diffs.append(f"{where}/{k}: {va!r} != {vb!r}")
@@ -510,16 +533,16 @@ def compare(committed_path, fresh_path, rel=0.01, abs_ns=0.0005):
                 diffs.append(f"{where}/{k}: {len(na)} figures != {len(nb)}")
             else:
                 for i, (x, y) in enumerate(zip(na, nb)):
-                    ok = abs(x - y) <= rel * max(abs(x), abs(y)) or (timed and abs(x - y) <= abs_ns)
+                    ok = abs(x - y) <= rel * abs(x) or (timed and abs(x - y) <= abs_ns)
                     if not ok:
                         diffs.append(f"{where}/{k}[{i}]: {x:g} != {y:g}")
         if [g.label() for g in a.groups] != [g.label() for g in b.groups]:
             diffs.append(f"{where}: groups {[g.label() for g in a.groups]} != {[g.label() for g in b.groups]}")
         for ga, gb in zip(a.groups, b.groups):
             rp = ga.attr("related_pin")
-            walk(ga, gb, f"{where}/{ga.label()}" + (f"[{rp}]" if rp else ""), timed)
+            walk(ga, gb, f"{where}/{ga.label()}" + (f"[{rp}]" if rp else ""), table)
 
-    walk(read(committed_path), read(fresh_path), Path(committed_path).name, False)
+    walk(committed, fresh, Path(committed_path).name, set())
     return diffs
 
 
