@@ -26,8 +26,8 @@ def test_lef_is_regenerated():
         need_gds(c)
     out = lef.write_lef(paths.build("lef") / lef.LEF_FILE.name)
     assert lef.LEF_FILE.is_file(), f"{lef.LEF_FILE} not committed"
-    assert out.read_text() == lef.LEF_FILE.read_text(), \
-        f"{lef.LEF_FILE} differs from the GDS: run python3 -m qs.views.lef"
+    diff = lef.regenerated_differences(lef.LEF_FILE, out)
+    assert not diff, f"{lef.LEF_FILE} differs from the GDS: run python3 -m qs.views.lef\n" + "\n".join(diff[:20])
     assert lef.SITE_FILE.read_text() == lef.site_lef()
 
 
@@ -112,3 +112,79 @@ def test_openroad_reads_lef(kit, tmp_path):
     rc, log = openroad_read(tmp_path, lef.LEF_FILE)
     assert rc == 0 and not re.search(r"\[(WARNING|ERROR)", log), log
     assert f"MASTERS {len(NAMES)}" in log, log
+
+
+# ---- just past the limits: one 5 nm grid step, each direction, each pin; a pin's layer ----
+from qs.rules import RULES  # noqa: E402
+from qs.signoff import damage  # noqa: E402
+
+STEP = RULES["grid"]
+DIRECTIONS = {"x_plus": (STEP, 0), "x_minus": (-STEP, 0), "y_plus": (0, STEP), "y_minus": (0, -STEP)}
+
+
+@pytest.fixture(scope="module")
+def fresh_lef():
+    """The LEF regenerated from build/gds, once per module."""
+    for c in NAMES:
+        need_gds(c)
+    return lef.write_lef(paths.build("lef") / lef.LEF_FILE.name)
+
+
+def pin_rects(cell):
+    """(pin, rect index) of every RECT of every pin of the cell in the committed LEF."""
+    _, pins = lef.parse_lef(lef.LEF_FILE, cell)
+    return [(p, i) for p in damage.lef_pins(cell) for i in range(len(pins[p]))]
+
+
+@pytest.mark.parametrize("direction", list(DIRECTIONS))
+def test_pin_rect_moved_one_grid_step_fails_both_lef_checks(cell, direction, fresh_lef):
+    """Every RECT of every pin, moved by one grid step: check_lef and the regeneration check fail."""
+    gds = need_gds(cell)
+    dx, dy = DIRECTIONS[direction]
+    missed = []
+    for pin, i in pin_rects(cell):
+        moved = damage.lef_rect_shifted(cell, pin, dx, dy, i)
+        if not any(f"pin {pin} " in p for p in lef.check_lef(moved, gds, cell)):
+            missed.append(f"check_lef: {pin} RECT {i}")
+        if not lef.regenerated_differences(moved, fresh_lef):
+            missed.append(f"regenerated: {pin} RECT {i}")
+    assert not missed, f"{cell}: a one-grid-step move {direction} was missed: {missed}"
+
+
+def test_pin_layer_changed_fails_both_lef_checks(cell, fresh_lef):
+    """Every pin's LAYER one metal down (Metal3 -> Metal2, Metal2 -> Metal1, Metal1 -> Metal2)."""
+    gds = need_gds(cell)
+    missed = []
+    for pin in damage.lef_pins(cell):
+        changed, old, new = damage.lef_pin_layer_changed(cell, pin)
+        problems = lef.check_lef(changed, gds, cell)
+        if not any(f"pin {pin} {new} RECT" in p for p in problems) or \
+                not any(f"pin {pin} {old} shape not in the LEF" in p for p in problems):
+            missed.append(f"check_lef: {pin} {old}->{new}: {problems}")
+        if not lef.regenerated_differences(changed, fresh_lef):
+            missed.append(f"regenerated: {pin} {old}->{new}")
+    assert not missed, f"{cell}: a changed pin layer was missed: {missed}"
+
+
+def test_unmoved_copy_passes_both_lef_checks(cell, fresh_lef):
+    """The damage helper with a zero move writes the committed file unchanged, and it passes."""
+    for pin, i in pin_rects(cell):
+        same = damage.lef_rect_shifted(cell, pin, 0, 0, i)
+        assert same.read_text() == lef.LEF_FILE.read_text()
+    assert lef.check_lef(same, need_gds(cell), cell) == []
+    assert lef.regenerated_differences(same, fresh_lef) == []
+
+
+def test_rect_moved_inside_its_own_pin_shape_fails(tmp_path):
+    """The L-shaped Y of the self-test frame is two RECTs; the lower one moved up by a
+    grid step stays inside the L (covered), but leaves a sliver of the pin shape out."""
+    gds = tmp_path / "selftest.gds"
+    cell = draw_frame(gds)
+    good = tmp_path / "good.lef"
+    good.write_text(lef.HEADER + lef.macro(gds, cell) + "END LIBRARY\n")
+    text = good.read_text()
+    assert "RECT 0.3 2 0.5 5.3 ;" in text
+    up = tmp_path / "up.lef"
+    up.write_text(text.replace("RECT 0.3 2 0.5 5.3 ;", f"RECT 0.3 {2 + STEP:g} 0.5 {5.3 + STEP:g} ;"))
+    problems = lef.check_lef(up, gds, cell)
+    assert len(problems) == 1 and "GDS pin Y Metal3 shape not in the LEF PORT" in problems[0], problems

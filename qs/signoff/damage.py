@@ -171,3 +171,54 @@ def liberty_figure_changed(lib_path, cell, group="cell_rise", attr="values", pic
     out = paths.build("damage", cell) / f"{tag}_{Path(lib_path).name}"
     out.write_text(text[:m.start()] + f"{new:.9g}" + text[m.end():])
     return out, x, new
+
+
+# ---- LEF copies --------------------------------------------------------------------------------
+def _lef_pin_span(text, cell, pin):
+    """(start, end) of `PIN pin ... END pin` inside MACRO cell."""
+    macro = text.index(f"MACRO {cell}\n")
+    start = text.index(f"  PIN {pin}\n", macro)
+    end = text.index(f"  END {pin}\n", start)
+    if end > text.index(f"END {cell}\n", macro):
+        raise ValueError(f"no PIN {pin} in MACRO {cell}")
+    return start, end
+
+
+def lef_pins(cell, lef_path=None):
+    """Pin names of one MACRO of the committed LEF, in file order."""
+    import re
+    text = Path(lef_path or paths.LEF / "quiet_slice.lef").read_text()
+    macro = text.index(f"MACRO {cell}\n")
+    body = text[macro:text.index(f"END {cell}\n", macro)]
+    return re.findall(r"^  PIN (\S+)$", body, re.M)
+
+
+def lef_rect_shifted(cell, pin, dx, dy, rect=0, lef_path=None):
+    """A copy of the committed LEF with RECT number `rect` of one pin moved by (dx, dy) um."""
+    import re
+    text = Path(lef_path or paths.LEF / "quiet_slice.lef").read_text()
+    start, end = _lef_pin_span(text, cell, pin)
+    ms = list(re.compile(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;").finditer(text, start, end))
+    m = ms[rect]
+    x1, y1, x2, y2 = map(float, m.groups())
+    f = lambda v: f"{v:.4f}".rstrip("0").rstrip(".")
+    moved = f"RECT {f(x1 + dx)} {f(y1 + dy)} {f(x2 + dx)} {f(y2 + dy)} ;"
+    out = paths.build("damage", cell) / f"lef_{pin}_rect{rect}_{dx:+g}_{dy:+g}.lef"
+    out.write_text(text[:m.start()] + moved + text[m.end():])
+    return out
+
+
+def lef_pin_layer_changed(cell, pin, lef_path=None):
+    """A copy of the committed LEF with every LAYER line of one pin moved one metal down
+    (Metal3 -> Metal2, Metal2 -> Metal1; Metal1 -> Metal2). Returns (path, old, new layer)."""
+    import re
+    text = Path(lef_path or paths.LEF / "quiet_slice.lef").read_text()
+    start, end = _lef_pin_span(text, cell, pin)
+    body = text[start:end]
+    old = re.search(r"LAYER (Metal\d) ;", body).group(1)
+    n = int(old[-1])
+    new = f"Metal{n - 1 if n > 1 else 2}"
+    body = body.replace(f"LAYER {old} ;", f"LAYER {new} ;")
+    out = paths.build("damage", cell) / f"lef_{pin}_{old}_to_{new}.lef"
+    out.write_text(text[:start] + body + text[end:])
+    return out, old, new

@@ -210,13 +210,35 @@ def check_lef(lef_path, gds_path, cell):
     for p, shapes in lef_pins.items():
         if not shapes:
             problems.append(f"{cell}: LEF pin {p} has no RECT")
+        ported = {}
         for lay, r in shapes:
             box = db.Box(*(int(round(v / dbu)) for v in r))
+            ported[lay] = ported.get(lay, db.Region()) + db.Region(box)
             drawn = gpins.get(p, {}).get(lay, db.Region())
             if not (db.Region(box) - drawn).is_empty():
                 problems.append(f"{cell}: LEF pin {p} {lay} RECT {' '.join(map(num, r))} "
                                 f"is not covered by a {p} pin shape in the GDS")
+        # the other way round: every pin shape of the GDS is in the LEF PORT
+        # (a RECT moved inside a larger pin shape is caught here)
+        for lay, drawn in gpins.get(p, {}).items():
+            left = drawn - ported.get(lay, db.Region())
+            if not left.is_empty():
+                b = left.bbox()
+                problems.append(f"{cell}: GDS pin {p} {lay} shape not in the LEF PORT (around "
+                                f"{num(b.left * dbu)} {num(b.bottom * dbu)} {num(b.right * dbu)} "
+                                f"{num(b.top * dbu)})")
     return problems
+
+
+def regenerated_differences(committed_path, fresh_path):
+    """Lines (unified diff) by which a committed LEF differs from a fresh one; [] = equal."""
+    import difflib
+    ta, tb = Path(committed_path).read_text(), Path(fresh_path).read_text()
+    out = list(difflib.unified_diff(ta.splitlines(), tb.splitlines(), str(committed_path), str(fresh_path),
+                                    lineterm="", n=0))
+    if not out and ta != tb:
+        out = [f"{committed_path} and {fresh_path} differ in line ends only"]
+    return out
 
 
 def main(argv):
