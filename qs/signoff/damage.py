@@ -222,3 +222,58 @@ def lef_pin_layer_changed(cell, pin, lef_path=None):
     out = paths.build("damage", cell) / f"lef_{pin}_{old}_to_{new}.lef"
     out.write_text(text[:start] + body + text[end:])
     return out, old, new
+
+
+# ---- DRC rule cases: minimal layouts at a kit rule's limit ---------------------------------
+# kit rule name -> (rule-table key of the limit, layer, kind, width key, min-area key)
+DRC_CASES = {
+    "M1.b": ("M1_b", "Metal1.drawing", "space", "M1_a", "M1_d"),
+    "Gat.b": ("Gat_b", "GatPoly.drawing", "space", "Gat_a", "Gat_e"),
+    "Act.a": ("Act_a", "Activ.drawing", "width", "Act_a", "Act_d"),
+}
+
+
+def _case_name(rule, steps):
+    where = "at" if steps == 0 else f"{steps:+d}".replace("+", "p").replace("-", "m")
+    return f"qs_drc_{rule.replace('.', '_')}_{where}"
+
+
+def drc_case(rule, steps=0):
+    """A minimal layout probing one kit rule at its limit plus `steps` grid steps
+    (steps=-1: one grid step below). Returns (gds path, top cell).
+
+    space: two bars of the layer's minimum width, the gap at the limit, once
+    side by side (gap along x) and once one above the other (gap along y).
+    width: one bar of the limit's width standing and one lying.
+    Bars are long enough (twice the minimum area at their width) that no
+    area rule fires; the two probes stand a bar length apart. Activ bars are
+    covered by pSD (each bar its own substrate tie, P+ in PWell): bare N+
+    Activ would be an NFET diffusion without a tie within LU.b, and the deck
+    says so. The pSD box reaches half its minimum width (pSD.a) beyond the
+    bar, which is more than its enclosure pSD.c1. All sizes come from the
+    rule table, on the kit grid (draw.Canvas refuses anything else)."""
+    from qs import draw
+    key, layer, kind, wkey, akey = DRC_CASES[rule]
+    value = round(R[key] + steps * R["grid"], 3)
+    w = value if kind == "width" else R[wkey]
+    length = draw.snap_up(2 * R[akey] / w)
+    gap = value if kind == "space" else 0.0
+    top = _case_name(rule, steps)
+    ly = draw.new_layout()
+    cv = draw.Canvas(ly, top)
+    bars = [(0, 0, w, length)]                     # probe 1: standing
+    if kind == "space":
+        bars.append((round(w + gap, 3), 0, round(2 * w + gap, 3), length))
+    x0 = round(2 * w + gap + length, 3)             # probe 2: lying, a bar length to the right
+    bars.append((x0, 0, round(x0 + length, 3), w))
+    if kind == "space":
+        bars.append((x0, round(w + gap, 3), round(x0 + length, 3), round(2 * w + gap, 3)))
+    for b in bars:
+        cv.box(layer, *b)
+        if layer == "Activ.drawing":
+            e = draw.snap_up(R["pSD_a"] / 2)
+            assert e >= R["pSD_c1"]
+            cv.box("pSD.drawing", round(b[0] - e, 3), round(b[1] - e, 3), round(b[2] + e, 3), round(b[3] + e, 3))
+    out = paths.build("drc_cases") / f"{top}.gds"
+    ly.write(str(out))
+    return out, top
