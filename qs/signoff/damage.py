@@ -277,3 +277,39 @@ def drc_case(rule, steps=0):
     out = paths.build("drc_cases") / f"{top}.gds"
     ly.write(str(out))
     return out, top
+
+
+# ---- LVS: one device one grid step narrower ------------------------------------------------
+def device_narrowed(cell, edge="top"):
+    """Move one Activ edge under one gate inwards by one grid step: that device is 5 nm
+    narrower (W - grid), all else unchanged. Returns (path, gate centre (x, y) in um).
+
+    The device is the first Activ box (by bottom, left) holding one gate whose
+    box is overlapped by other Activ boxes on both sides, i.e. the middle of a
+    diffusion-shared chain: its contact columns keep their neighbours' full
+    diffusion, so the 5 nm step runs between two columns, well wider than
+    Act.b, and the gate's end cap grows (Gat.c still met). The layout stays
+    DRC clean (tests/test_lvs.py checks that too); only W differs."""
+    ly, top = _load(cell)
+    ai = _layer(ly, "Activ.drawing")
+    poly = db.Region(top.shapes(_layer(ly, "GatPoly.drawing")))
+    shapes = [s for s in top.shapes(ai).each() if s.is_box()]
+    step = int(round(R["grid"] / ly.dbu))
+    for s in sorted(shapes, key=lambda s: (s.box.bottom, s.box.left)):
+        b = s.box
+        gates = poly & db.Region(b)
+        others = [o.box for o in shapes if o is not s and o.box.overlaps(b)]
+        left = any(o.left < b.left < o.right for o in others)
+        right = any(o.left < b.right < o.right for o in others)
+        if gates.count() != 1 or not (left and right):
+            continue
+        g = gates.bbox()
+        if edge == "top":
+            s.box = db.Box(b.left, b.bottom, b.right, b.top - step)
+        elif edge == "bottom":
+            s.box = db.Box(b.left, b.bottom + step, b.right, b.top)
+        else:
+            raise ValueError(f"edge {edge!r}: top or bottom")
+        out = _save(ly, cell, f"device_narrowed_{edge}")
+        return out, (g.center().x * ly.dbu, g.center().y * ly.dbu)
+    raise RuntimeError(f"{cell}: no gate in the middle of a diffusion chain")

@@ -25,6 +25,30 @@ def run(gds, cdl, topcell, run_dir):
     return match, text
 
 
+def device_mismatches(run_dir):
+    """[(layout device, schematic device, {param: (layout, schematic)})] of every device
+    pair the last LVS run in run_dir did not match cleanly (a parameter differs, or
+    one side is missing: its name is None). Parameters listed are those that differ."""
+    import klayout.db as db
+    dbs = sorted(Path(run_dir).glob("*.lvsdb"))
+    if not dbs:
+        raise RuntimeError(f"no LVS database in {run_dir}")
+    lvsdb = db.LayoutVsSchematic()
+    lvsdb.read(str(dbs[0]))
+    xref = lvsdb.xref()
+    out = []
+    for cp in xref.each_circuit_pair():
+        for dp in xref.each_device_pair(cp):
+            if dp.status() == db.NetlistCrossReference.Match:
+                continue
+            a, b = dp.first(), dp.second()
+            names = [p.name for p in (a or b).device_class().parameter_definitions()]
+            diff = {n: (a.parameter(n) if a else None, b.parameter(n) if b else None) for n in names}
+            diff = {n: v for n, v in diff.items() if v[0] is None or v[1] is None or abs(v[0] - v[1]) > 1e-9}
+            out.append((a.expanded_name() if a else None, b.expanded_name() if b else None, diff))
+    return out
+
+
 if __name__ == "__main__":
     cell = sys.argv[1]
     ok, _ = run(paths.BUILD / "gds" / f"{cell}.gds", paths.CDL / f"{cell}.cdl", cell, paths.build("lvs", cell))
