@@ -12,3 +12,84 @@ def test_function(kit, cell, corner):
         pytest.fail(f"{net} missing: run the extraction first (make pex)")
     bad = function.check_function(cell, net, corner, paths.build("function", cell, corner))
     assert not bad, f"{len(bad)} mismatches:\n" + "\n".join(bad)
+
+
+# ---- the bench's verdict (function.compare_samples) on real samples changed in one place ----
+# One real ngspice run (and one Icarus run) per cell at typ, cached for the module;
+# every case below changes one sampled voltage of a copy and judges it again.
+_REAL = {}
+
+
+def real_samples(cell):
+    if cell not in _REAL:
+        net = spice.pex_netlist(cell)
+        if not net.is_file():
+            pytest.fail(f"{net} missing: run the extraction first (make pex)")
+        values = function.sequence(cell)
+        run_dir = paths.build("function_cases", cell)
+        sim = function.spice_samples(cell, net, "typ", values, run_dir)
+        ref = function.icarus_samples(cell, values, run_dir)
+        _REAL[cell] = (values, sim, ref)
+    return _REAL[cell]
+
+
+VDD = spice.CORNERS["typ"]["vdd"]
+
+
+def changed(sim, k, ph, j, volts):
+    """A copy of the samples with output j of sample (k, ph) set to `volts`."""
+    out = dict(sim)
+    v = list(out[k, ph])
+    v[j] = volts
+    out[k, ph] = tuple(v)
+    return out
+
+
+def samples(sim):
+    return [(k, ph, j) for (k, ph), v in sorted(sim.items()) for j in range(len(v))]
+
+
+def where(k, ph):
+    return f"typ cycle {k} {'precharge' if ph == 'P' else 'evaluation'} "
+
+
+def test_real_samples_pass(kit, cell):
+    """The unchanged real run passes (the baseline of every case below)."""
+    values, sim, ref = real_samples(cell)
+    assert function.compare_samples(cell, "typ", values, sim, ref) == []
+
+
+def test_single_wrong_cycle_reported(kit, cell):
+    """Each output of each sample in turn moved to the opposite rail (one cycle digitised
+    wrong, in evaluation or in precharge): exactly that one sample is reported."""
+    values, sim, ref = real_samples(cell)
+    missed = []
+    for k, ph, j in samples(sim):
+        bad = function.compare_samples(cell, "typ", values, changed(sim, k, ph, j, VDD - sim[k, ph][j]), ref)
+        if not (len(bad) == 1 and bad[0].startswith(where(k, ph)) and " vs verilog " in bad[0]):
+            missed.append((k, ph, j, bad))
+    assert not missed, missed[:4]
+
+
+LEVELS = [  # (fraction of VDD, expected bit, reported?): the band limits are 20 % and 80 %
+    (0.45, "0", True), (0.21, "0", True), (0.19, "0", False),
+    (0.55, "1", True), (0.79, "1", True), (0.81, "1", False),
+]
+
+
+@pytest.mark.parametrize("level, bit, reported", LEVELS,
+                         ids=[f"{round(f * 100)}pct_where_{b}_{'reported' if r else 'passes'}" for f, b, r in LEVELS])
+def test_single_output_level(kit, cell, level, bit, reported):
+    """Each output of each sample where the bench expects `bit`, in turn, settled at
+    `level` x VDD: it digitises right, so only the 20 %..80 % band can report it."""
+    values, sim, ref = real_samples(cell)
+    cases = [(k, ph, j) for k, ph, j in samples(sim) if ref[k, ph][j] == bit]
+    assert cases
+    wrong = []
+    for k, ph, j in cases:
+        bad = function.compare_samples(cell, "typ", values, changed(sim, k, ph, j, level * VDD), ref)
+        want = [1] if reported else []
+        if [1 for b in bad] != want or (reported and not (bad[0].startswith(where(k, ph))
+                                                           and "output not at a rail" in bad[0])):
+            wrong.append((k, ph, j, bad))
+    assert not wrong, wrong[:4]

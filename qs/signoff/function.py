@@ -212,19 +212,32 @@ def icarus_samples(cell, values, run_dir, model=None):
 
 # ---- the check ---------------------------------------------------------------------
 
+LOW, HIGH = 0.2, 0.8    # a level strictly between these fractions of VDD is no logic level
+
+
 def check_function(cell, netlist_path, corner, run_dir, model=None):
     """Mismatches (strings) between ngspice on netlist_path and the Verilog model; [] = pass.
 
-    An output counts as 1 above VDD/2; a level between 20 % and 80 % of VDD is
-    reported too, since a half-driven output is a fault even if it digitises right.
-    """
+    Runs both simulators and judges the samples with compare_samples."""
     require_model(cell, model)  # fail before the ngspice run
     values = sequence(cell)
-    outs = CELLS[cell]["outputs"]
-    vdd = spice.CORNERS[corner]["vdd"]
     run_dir = Path(run_dir)
     sim = spice_samples(cell, netlist_path, corner, values, run_dir)
     ref = icarus_samples(cell, values, run_dir, model)
+    return compare_samples(cell, corner, values, sim, ref)
+
+
+def compare_samples(cell, corner, values, sim, ref):
+    """The bench's verdict on sampled voltages, no simulation: mismatches (strings); [] = pass.
+
+    sim: {(cycle, 'P'|'E'): (output voltages)} as spice_samples returns;
+    ref: {(cycle, 'P'|'E'): 'bits'} as icarus_samples returns (expected).
+    An output counts as 1 above VDD/2; a level strictly between 20 % and
+    80 % of VDD is reported too, since a half-driven output is a fault even
+    if it digitises right (20 % and 80 % themselves pass).
+    """
+    outs = CELLS[cell]["outputs"]
+    vdd = spice.CORNERS[corner]["vdd"]
     bad = []
     for k, val in enumerate(values):
         for ph in "PE":
@@ -236,6 +249,6 @@ def check_function(cell, netlist_path, corner, run_dir, model=None):
             volts = ", ".join(f"{o}={x:.3f} V" for o, x in zip(outs, v))
             if got != exp:
                 bad.append(f"{where}: spice {got} ({volts}) vs verilog {exp}")
-            elif any(0.2 * vdd < x < 0.8 * vdd for x in v):
+            elif any(LOW * vdd < x < HIGH * vdd for x in v):
                 bad.append(f"{where}: output not at a rail ({volts})")
     return bad
