@@ -70,21 +70,50 @@ def netlist(cell):
     return "\n".join(s + ["endmodule", ""])
 
 
-def time_path(cell, corner="typ", lib_dir=None):
-    """Report of the worst max-delay path from the first input flip-flop through the cell."""
-    run_dir = paths.build("sta", cell, corner)
+def time_path(cell, corner="typ", lib_dir=None, period=PERIOD):
+    """Report of the worst max-delay path from the first input flip-flop through the cell
+    (clock period `period` ns; other periods than PERIOD run in their own folder)."""
+    run_dir = paths.build("sta", cell, corner) if period == PERIOD else \
+        paths.build("sta", cell, corner, f"period_{period:.6f}")
     (run_dir / "top.v").write_text(netlist(cell))
     first = CELLS[cell]["inputs"][0][0]
     out = CELLS[cell]["outputs"][0]
     tcl = (f"read_liberty {kit_lib(corner)}\n"
            f"read_liberty {liberty.lib_path(corner, lib_dir)}\n"
            "read_verilog top.v\nlink_design top\n"
-           f"create_clock -name clk -period {PERIOD} [get_ports clk]\n"
+           f"create_clock -name clk -period {period:.6f} [get_ports clk]\n"
            "set_input_delay 0 -clock clk [delete_from_list [all_inputs] [get_ports clk]]\n"
            "set_output_delay 0 -clock clk [all_outputs]\n"
            f"report_checks -path_delay max -from [get_cells u_ff_{first}] "
            f"-through [get_pins {DUT}/{out}] -fields {{slew cap input_pins}} -digits 4\n")
     return run(tcl, run_dir, "path")
+
+
+# report_checks ends each path with "<slack> slack (MET|VIOLATED)".
+SLACK = re.compile(r"^\s*(\S+)\s+slack \((MET|VIOLATED)\)\s*$", re.M)
+
+
+def slacks(report):
+    """[(printed slack text, slack in ns, OpenSTA's word)] of every path in a report_checks report."""
+    return [(text, float(text), word) for text, word in SLACK.findall(report)]
+
+
+def slack_met(report):
+    """The slack verdict of a report_checks report: True when every path's slack is >= 0.
+
+    The number decides, the word must agree: a path passes when its printed
+    slack is >= 0 (slack 0.000 passes, as OpenSTA calls slack >= 0 MET: the
+    data arrives exactly at the required time), it has
+    no minus sign, and OpenSTA says MET. So -0.001 fails, 0.000 and +0.001
+    pass; "0.0000 slack (VIOLATED)" fails: OpenSTA computes the slack at full
+    precision and prints it so when it is below zero by less than the
+    printed digits (seen with a 0.02 ps violation at -digits 4). A report
+    without a slack raises ValueError."""
+    found = slacks(report)
+    if not found:
+        raise ValueError("no slack in the report (no path timed?)")
+    return all(value >= 0 and not text.startswith("-") and word == "MET"
+               for text, value, word in found)
 
 
 def main():
