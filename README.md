@@ -25,8 +25,8 @@ package the mission names is served here; no substitute was needed.
 <!-- cell-table -->
 | cell | form | W x H (um) | area (um2) | E/cycle from VDD, mean [min..max] (fJ) | E CLK pin (fJ) | NED | NSD | memory effect (mV) | CLK->Y / CLK->Y_N (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| qs_and2_sabl_1 | plain | 6.72 x 7.56 | 50.8 | 45.1 [43.6..46.1] | 1.07 | 0.0525 | 0.0215 | 189 | 520 / 449 |
-| qs_xor2_sabl_1 | plain | not measured (no typ result of the memory bench) |
+| qs_and2_sabl_1 | plain | 6.72 x 7.56 | 50.8 | 42.1 [42.0..42.3] | 3.50 | 0.0072 | 0.0024 | 193 | 453 / 447 |
+| qs_xor2_sabl_1 | plain | 6.72 x 7.56 | 50.8 | 43.7 [43.5..43.9] | 3.17 | 0.0080 | 0.0036 | 119 | 455 / 455 |
 <!-- /cell-table -->
 
 Figures at typ (1.2 V, 25 C) from the memory-effect bench on the
