@@ -29,7 +29,7 @@ def pytest_generate_tests(metafunc):
 
 
 # Sign-off order (CI order): build, checks on the central cell, then views and arcs.
-STEPS = ["rules", "gds", "drc", "lvs", "pex", "balance", "function", "memory", "lef", "liberty",
+STEPS = ["rules", "gds", "drc", "lvs", "pex", "balance", "function", "memory", "refigure", "lef", "liberty",
          "verilog", "sta", "arc", "kitxor", "damage", "report"]
 
 

@@ -39,6 +39,14 @@ CLK->Y_N: CLK 50 % to the rising output 50 % (with the 150 ps input lag),
 mean over the pairs where that output rises. Full tables, slow corner and
 the kit's WDDL pair beside each cell: reports/memory_effect.md.
 
+Every figure of this table and of that report's summary (each cell and WDDL
+gate, typ and slow) is re-measured by a second, independent bench
+(`python3 -m qs.signoff.refigure`: one ngspice run per pair, PULSE sources,
+Gear integration, ngspice `meas` for energies, inner nodes and delays) and
+must agree within 2 %, with floors where 2 % of a figure is below what two
+benches agree to (0.03 fJ, 1 ps, 2 mV; NED, NSD and the min/max spread are
+compared as its docstring says); margins in reports/refigure.md.
+
 Capacitance balance: for every complementary node pair of the cell list
 (Z/ZN, D/DN, Y/Y_N; n1/n2 for XOR) the total capacitance of the extracted
 nodes, wiring (every extracted C on the node) plus device terminals (charge
