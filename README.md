@@ -25,8 +25,8 @@ package the mission names is served here; no substitute was needed.
 <!-- cell-table -->
 | cell | form | W x H (um) | area (um2) | E/cycle from VDD, mean [min..max] (fJ) | E CLK pin (fJ) | NED | NSD | memory effect (mV) | CLK->Y / CLK->Y_N (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| qs_and2_sabl_1 | plain | 6.72 x 7.56 | 50.8 | 45.1 [43.6..46.1] | 1.07 | 0.0525 | 0.0215 | 189 | 520 / 449 |
-| qs_xor2_sabl_1 | plain | not measured (no typ result of the memory bench) |
+| qs_and2_sabl_1 | plain | 6.72 x 7.56 | 50.8 | 42.1 [42.0..42.3] | 3.50 | 0.0072 | 0.0024 | 193 | 453 / 447 |
+| qs_xor2_sabl_1 | plain | 6.72 x 7.56 | 50.8 | 43.7 [43.5..43.9] | 3.17 | 0.0080 | 0.0036 | 119 | 455 / 455 |
 <!-- /cell-table -->
 
 Figures at typ (1.2 V, 25 C) from the memory-effect bench on the
@@ -38,6 +38,14 @@ period; NED = (Emax - Emin) / Emax, NSD = sigma(E) / mean(E); CLK->Y /
 CLK->Y_N: CLK 50 % to the rising output 50 % (with the 150 ps input lag),
 mean over the pairs where that output rises. Full tables, slow corner and
 the kit's WDDL pair beside each cell: reports/memory_effect.md.
+
+Every figure of this table and of that report's summary (each cell and WDDL
+gate, typ and slow) is re-measured by a second, independent bench
+(`python3 -m qs.signoff.refigure`: one ngspice run per pair, PULSE sources,
+Gear integration, ngspice `meas` for energies, inner nodes and delays) and
+must agree within 2 %, with floors where 2 % of a figure is below what two
+benches agree to (0.03 fJ, 1 ps, 2 mV; NED, NSD and the min/max spread are
+compared as its docstring says); margins in reports/refigure.md.
 
 Capacitance balance: for every complementary node pair of the cell list
 (Z/ZN, D/DN, Y/Y_N; n1/n2 for XOR) the total capacitance of the extracted
