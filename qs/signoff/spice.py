@@ -67,6 +67,12 @@ def instance(name, cell, path, conn):
     return f"{name} " + " ".join(conn[p] for p in ports) + f" {cell}"
 
 
+def workers(n=None, jobs=None):
+    """Parallel ngspice runs: n, else $QS_WORKERS, else one per core; never more than the jobs."""
+    n = n or int(os.environ.get("QS_WORKERS", 0)) or os.cpu_count()
+    return max(1, min(n, jobs or n))
+
+
 def run(deck, run_dir, name="deck"):
     """Run one batch ngspice job in run_dir; return (stdout, measures dict)."""
     run_dir = Path(run_dir)
