@@ -60,3 +60,24 @@ def test_tables_complete(corner, cell):
     leaks = g.find("leakage_power")
     assert len(leaks) == 1 + len(liberty.minterms(cell))
     assert all(float(x.attr("value")) > 0 for x in leaks)
+
+
+# ---- which rails time an output -------------------------------------------------------------
+def test_triggers_follow_the_dpdn(cell):
+    """CLK triggers every state; a rail triggers a state when the DPDN waits for it."""
+    clk = CELLS[cell]["clock"]
+    for m, _ in liberty.minterms(cell):
+        assert liberty.conducts(cell, m)
+        t = liberty.triggers(cell, m)
+        assert t[0] == clk and set(t[1:]) <= set(m) and len(t) > 1
+        for r in m:
+            assert (r in t) == (not liberty.conducts(cell, [q for q in m if q != r]))
+
+
+def test_and2_early_rail():
+    """The AND2 DPDN discharges DN through B_N alone (DN -B_N- n2 -B_N- F): B_N triggers the
+    NAND output whatever A is, and A never times Y_N."""
+    cell = "qs_and2_sabl_1"
+    assert liberty.triggers(cell, ("A", "B_N")) == ["CLK", "B_N"]
+    assert liberty.triggers(cell, ("A_N", "B")) == ["CLK", "A_N", "B"]
+    assert ("A", "Y_N") not in {(p, o) for p, o, _ in liberty.arcs(cell)}

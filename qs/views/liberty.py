@@ -7,10 +7,12 @@ How an SABL gate is modelled (also stated in each .lib header):
     carries arrivals through it like through any other input.
   * CLK -> Y, Y_N: positive_unate. cell_rise = evaluation with the input rails
     already waiting (high before CLK rises); cell_fall = precharge (CLK falls).
-  * rail -> every output the rail can raise (the rail is in a minterm of that
-    output): positive_unate, rise tables only. The rail arrives last, after
-    CLK is high, as in a cascaded SABL chain. An output never falls because a
-    rail falls (it falls on precharge, timed by the CLK arc), so no fall tables.
+  * rail -> every output the rail can raise: positive_unate, rise tables only.
+    The rail arrives last, after CLK is high, as in a cascaded SABL chain; a
+    rail times an output in the states where the DPDN waits for it (switch
+    level on the schematic: without it the other rails do not conduct). An
+    output never falls because a rail falls (it falls on precharge, timed by
+    the CLK arc), so no fall tables.
   * Where several input states give the same arc, each table entry is the
     worst (largest) over those states.
   * internal_power on the same arcs: supply energy of the edge's phase minus
@@ -70,8 +72,49 @@ def cover(cell, out):
     return [m for m, v in minterms(cell) if v == want]
 
 
+def raised(cell, m):
+    """The output that state m raises."""
+    return [o for o in CELLS[cell]["outputs"] if m in cover(cell, o)][0]
+
+
 def rails(cell):
     return [p for pair in CELLS[cell]["inputs"] for p in pair]
+
+
+def _cdl_nmos(cell):
+    """(drain, gate, source) of every NMOS of the cell's hand-written schematic."""
+    res = []
+    for ln in (paths.CDL / f"{cell}.cdl").read_text().splitlines():
+        f = ln.split()
+        if len(f) >= 6 and f[0][0] in "Mm" and "nmos" in f[5].lower():
+            res.append((f[1], f[2], f[3]))
+    return res
+
+
+def conducts(cell, high):
+    """Switch level, on the schematic: with CLK and the rails in `high` high, do the
+    rail- and CLK-gated NMOS tie one DPDN output (D or DN) to VSS?"""
+    on = set(high) | {CELLS[cell]["clock"]}
+    group = {}
+
+    def root(n):
+        while group.get(n, n) != n:
+            n = group[n]
+        return n
+
+    for d, g, s in _cdl_nmos(cell):
+        if g in on:
+            group[root(d)] = root(s)
+    return root("D") == root("VSS") or root("DN") == root("VSS")
+
+
+def triggers(cell, m):
+    """Inputs that can start the evaluation of state m: CLK (rails waiting), and each rail
+    of m the DPDN waits for (without it, the other rails of m do not conduct). A rail the
+    DPDN does not wait for never times the output in state m."""
+    if not conducts(cell, m):
+        raise ValueError(f"{cell}: the DPDN does not conduct for {m}")
+    return [CELLS[cell]["clock"]] + [r for r in m if not conducts(cell, [q for q in m if q != r])]
 
 
 def directions(cell, pin):
@@ -80,12 +123,13 @@ def directions(cell, pin):
 
 
 def arcs(cell):
-    """[(related pin, output, [minterms])]: CLK arcs first, then rail arcs."""
+    """[(related pin, output, [minterms])]: CLK arcs first, then rail arcs (a rail times an
+    output in the states that raise it and wait for the rail)."""
     c = CELLS[cell]
     res = [(c["clock"], o, cover(cell, o)) for o in c["outputs"]]
     for r in rails(cell):
         for o in c["outputs"]:
-            ms = [m for m in cover(cell, o) if r in m]
+            ms = [m for m in cover(cell, o) if r in triggers(cell, m)]
             if ms:
                 res.append((r, o, ms))
     return res
@@ -166,6 +210,8 @@ def state_deck(cell, corner, slew, m):
     dk.phase({r: (0, fast) for r in m}, long_)
     # rail arcs: CLK high, the other rails of m, then rail r last
     for i, r in enumerate(m):
+        if r not in triggers(cell, m):          # the DPDN does not wait for r: no r arc in m
+            continue
         tag = f"r{i}"
         dk.phase({clk: (1, fast)}, long_)
         dk.phase({q: (1, fast) for q in m if q != r}, long_)
@@ -196,7 +242,7 @@ def _run_state(job):
 
         # phase tags -> (related pin, rise?)
         tags = [("cr", CELLS[cell]["clock"], True), ("cf", CELLS[cell]["clock"], False)]
-        tags += [(f"r{i}r", r, True) for i, r in enumerate(m)]
+        tags += [(f"r{i}r", r, True) for i, r in enumerate(m) if r in triggers(cell, m)]
         for tag, pin, rise in tags:
             end = g(tag + "_end") / vdd
             if abs(end - rise) > SETTLED:
@@ -209,7 +255,8 @@ def _run_state(job):
         # pin charge (pC) / VDD -> pF; the source delivers negative current on a rise
         caps = [(CELLS[cell]["clock"], True, -g("cr_c")), (CELLS[cell]["clock"], False, g("cf_c"))]
         for i, r in enumerate(m):
-            caps += [(r, True, -g(f"r{i}r_c")), (r, False, g(f"r{i}f_c"))]
+            if r in triggers(cell, m):
+                caps += [(r, True, -g(f"r{i}r_c")), (r, False, g(f"r{i}f_c"))]
         for pin, rise, q in caps:
             res[("cap", pin, rise, k)] = q / vdd * 1e12
     return si, mi, res
