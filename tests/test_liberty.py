@@ -1,6 +1,7 @@
 """Liberty views: regenerated from the extracted netlists they match the committed
 files, the comparison catches a damaged figure, and the tables are complete and sane."""
 
+import numpy as np
 import pytest
 
 from qs import paths
@@ -62,7 +63,41 @@ def test_tables_complete(corner, cell):
     assert all(float(x.attr("value")) > 0 for x in leaks)
 
 
-# ---- which rails time an output -------------------------------------------------------------
+# ---- measurement ----------------------------------------------------------------------------
+def test_edge_resolution():
+    """A measured edge holds at least EDGE_POINTS steps between its 20 % and 80 % points."""
+    n = liberty.EDGE_POINTS
+    assert n == 3
+    assert liberty.resolved(0.3, 0.3 / n) and liberty.resolved(0.3, 0.3 / (n + 0.1))
+    assert not liberty.resolved(0.3, 0.3 / (n - 0.1))
+
+
+def test_crossing_and_charge():
+    """Crossings come from the cubic through the samples; charge from trapezoids, with a
+    backward-Euler step after each ramp corner."""
+    t = np.linspace(0.0, 1.0, 11)
+    v = t ** 3
+    assert liberty.crossing(t, v, 0.2, True, 0.0) == pytest.approx(0.2 ** (1 / 3), abs=1e-9)
+    assert liberty.crossing(t, 1 - v, 0.8, False, 0.0) == pytest.approx(0.2 ** (1 / 3), abs=1e-9)
+    assert liberty.crossing(t, v, 2.0, True, 0.0) is None
+    i = np.where(t > 0.5, 1.0, 0.0)                 # a current step at the corner t = 0.5
+    q = liberty.charge(t, i, np.array([0.5]))
+    assert q[-1] == pytest.approx(0.5)              # trapezoids alone would give 0.45
+
+
+# ---- what the input sequence covers ---------------------------------------------------------
+def test_walk_covers_previous_states(cell):
+    """After a lead-in cycle every (previous state, state, trigger) occurs as two consecutive
+    cycles, and every trigger is CLK or a rail of the state."""
+    w = liberty.walk(cell)
+    assert w[0][1] is None and all(t is not None for _, t in w[1:])
+    seen = {(p, m, t) for (p, _), (m, t) in zip(w, w[1:])}
+    states = [m for m, _ in liberty.minterms(cell)]
+    need = {(p, m, t) for p in states for m in states for t in liberty.triggers(cell, m)}
+    assert need <= seen, f"missing {sorted(need - seen)[:5]}"
+    assert {(m, t) for _, m, t in seen} <= {(m, t) for _, m, t in need}
+
+
 def test_triggers_follow_the_dpdn(cell):
     """CLK triggers every state; a rail triggers a state when the DPDN waits for it."""
     clk = CELLS[cell]["clock"]
@@ -81,3 +116,41 @@ def test_and2_early_rail():
     assert liberty.triggers(cell, ("A", "B_N")) == ["CLK", "B_N"]
     assert liberty.triggers(cell, ("A_N", "B")) == ["CLK", "A_N", "B"]
     assert ("A", "Y_N") not in {(p, o) for p, o, _ in liberty.arcs(cell)}
+
+
+def test_cap_walk_orders(cell):
+    """Pin capacitance: every rail rises and falls alone, both while another input's rail is
+    high and while the other inputs are low."""
+    deck = liberty.Deck(cell, "typ", liberty.SLEWS[liberty.MID], single=True)
+    level = {p: 0 for p in deck.pins}
+    inputs = CELLS[cell]["inputs"]
+    seen = set()
+    for ph in deck.phases:
+        assert len(ph["edges"]) == 1
+        (pin, v), = ph["edges"].items()
+        if pin != CELLS[cell]["clock"]:
+            others = [r for pair in inputs if pin not in pair for r in pair]
+            seen.add((pin, v, any(level[r] for r in others)))
+        level[pin] = v
+    for r in liberty.rails(cell):
+        for v in (0, 1):
+            assert {(r, v, False), (r, v, True)} <= seen, f"{r} {'rise' if v else 'fall'}"
+
+
+def test_collect_needs_every_previous_state():
+    """A table entry measured after only some of the previous states is an error."""
+    cell = "qs_and2_sabl_1"
+    states = [m for m, _ in liberty.minterms(cell)]
+    inst = {}
+    for pin, o, ms in liberty.arcs(cell):
+        for rise in liberty.directions(cell, pin):
+            inst[(pin, o, rise)] = [dict(delay=1.0, trans=1.0, energy=1.0, prev=p, state=m)
+                                    for m in ms for p in states]
+    caps = {(p, r): [1e-3] for p in liberty.rails(cell) + ["CLK"] for r in (True, False)}
+    full = {si: {k: (inst, caps) for k in range(len(liberty.LOADS))} for si in range(len(liberty.SLEWS))}
+    tables, _ = liberty.collect(cell, full, {0: (inst, caps)})
+    assert tables[("CLK", "Y", True, "delay")][0][0] == 1.0
+    short = {key: lst[1:] for key, lst in inst.items()}          # one (state, previous) pair gone
+    full[2][3] = (short, caps)
+    with pytest.raises(RuntimeError, match="measured after"):
+        liberty.collect(cell, full, {0: (inst, caps)})

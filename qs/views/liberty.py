@@ -1,26 +1,36 @@
 """Liberty views: characterise every cell with ngspice, write one .lib per corner, read .lib back.
 
-    python3 -m qs.views.liberty [--source pex|cdl] [--out DIR]   # -> lib/quiet_slice_<corner>.lib
+    python3 -m qs.views.liberty [--source pex|cdl] [--out DIR] [--workers N]   # -> lib/quiet_slice_<corner>.lib
 
 How an SABL gate is modelled (also stated in each .lib header):
   * STA sees a combinational gate: CLK has no `clock` attribute, so OpenSTA
     carries arrivals through it like through any other input.
   * CLK -> Y, Y_N: positive_unate. cell_rise = evaluation with the input rails
-    already waiting (high before CLK rises); cell_fall = precharge (CLK falls).
+    already waiting (high HOLD_IN before CLK rises); cell_fall = precharge (CLK falls).
   * rail -> every output the rail can raise: positive_unate, rise tables only.
     The rail arrives last, after CLK is high, as in a cascaded SABL chain; a
     rail times an output in the states where the DPDN waits for it (switch
     level on the schematic: without it the other rails do not conduct). An
     output never falls because a rail falls (it falls on precharge, timed by
     the CLK arc), so no fall tables.
-  * Where several input states give the same arc, each table entry is the
-    worst (largest) over those states.
+  * Every measured edge follows at least one full cycle (evaluation and
+    precharge) of every input state: the input sequence is a walk through all
+    (previous state, state, trigger) triples. Each table entry is the worst
+    (largest) over the states giving the arc and the states before them.
   * internal_power on the same arcs: supply energy of the edge's phase minus
     C*V^2 for a rising output (tools add C*V^2/2 per output toggle).
   * Pin capacitance: charge drawn from the ideal ramp source over its edge /
-    VDD, worst over the states, at the middle slew.
-  * Leakage: DC operating point per state: precharge (CLK and rails low) and
-    each evaluated input state (CLK high, output latched, set by .nodeset).
+    VDD, worst over the states and the previous states, at the middle slew;
+    each rail rises and falls alone, both while the other input's rail is low
+    and while it is high (two-input cells).
+  * Leakage: the settled end of a transient per state: precharge (CLK and
+    rails low) and each evaluated input state (CLK high, output latched).
+Runs: one ngspice process per cell, corner and slew walks the input sequence
+at each load in turn (the pin capacitances have a walk of their own). Every
+input edge of a run has that slew; phases last only as long as the edges need,
+except the precharge, whose length sets the inner-node charge the next
+evaluation starts from (HOLD_PRE). The step is fine only on edges: ngspice's
+truncation-error control, tightened per load, with a coarse TMAX in between.
 Units: ns, pF, pJ (internal energy), pW (leakage).
 """
 import argparse
@@ -29,6 +39,8 @@ import os
 import re
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 from qs import paths
 from qs.cells import CELLS, NAMES
@@ -39,20 +51,36 @@ SLEWS = (0.0186, 0.0966, 0.3294, 1.263, 2.5074)     # ns, 20-80 %
 LOADS = (0.001, 0.0234, 0.0648, 0.18, 0.3)          # pF
 MID = len(SLEWS) // 2                               # slew/load index of pin caps, Verilog and arc check
 LO, HI = 0.2, 0.8                                   # slew thresholds (fractions of VDD)
-SETTLE = 12.0        # ns after each ramp: the slowest output edge (slow corner, 0.3 pF) ends well inside
-OFFSET = 0.2         # ns from phase start to ramp start
-TMAX = 0.05          # ns, largest transient step; reltol below keeps edges accurate
-OPTIONS = ".option reltol=1e-4\n"
+# Timing of a run, in integer picoseconds so that every ramp corner is exact.
+OFFSET = 200         # ps from phase start to ramp start
+HOLD_IN = 1000       # ps after the ramp of a phase that moves no output (the rails wait this long for CLK)
+HOLD_EVAL = 6000     # ps after an evaluation ramp: the slowest output (slow corner, 0.3 pF) settles
+HOLD_PRE = 12000     # ps after a precharge ramp, rails still high (a longer precharge slows the next evaluation)
+# Transient step. TMAX bounds the step only in quiet stretches; on every edge ngspice's
+# truncation-error control refines it (TRTOL per load index, far below ngspice's 7: heavier
+# loads have slower edges). Each measured output edge must hold EDGE_POINTS steps between its
+# 20 % and 80 % points, else that load is re-run with steps REFINE times finer (at most
+# REFINE_RUNS times); crossings are read from the cubic through the samples around them.
+TMAX = 1.0           # ns
+TRTOL = (0.05, 0.2, 0.5, 1.0, 1.0)
+CAP_TRTOL = 0.2      # pin-capacitance walk (charges, no edge timing)
+RELTOL = 1e-4
+EDGE_POINTS = 3
+REFINE, REFINE_RUNS = 2, 2
 # OMP_NUM_THREADS alone leaves ngspice two threads, which thrash when runs share cores.
 ONE_THREAD = "set num_threads=1\n"
 SETTLED = 0.05       # an output must end each phase within 5 % of its rail
-QUIET = 0.3          # the output that must not rise stays below 30 % of VDD
+QUIET = 0.3          # an output that must not rise stays below 30 % of VDD
 TIME_GROUPS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 def ramp(slew):
-    """Full 0-100 % ramp time of a linear edge with 20-80 % slew `slew`."""
+    """Full 0-100 % ramp time (ns) of a linear edge with 20-80 % slew `slew` (ns)."""
     return slew / (HI - LO)
+
+
+def ramp_ps(slew):
+    return int(round(ramp(slew) * 1000))
 
 
 # ---- logic of a cell --------------------------------------------------------------------
@@ -135,131 +163,250 @@ def arcs(cell):
     return res
 
 
-# ---- one deck: one input state, one slew, all loads --------------------------------------
+# ---- the input sequence: every state after every state -------------------------------------
+def walk(cell):
+    """[(state, trigger)], one evaluation per cycle. After the lead-in cycle (trigger None),
+    every (previous state, state, trigger) occurs as two consecutive cycles: an Eulerian
+    circuit of that graph, balanced with extra CLK-triggered cycles (measured too)."""
+    states = [m for m, _ in minterms(cell)]
+    n, clk = len(states), CELLS[cell]["clock"]
+    todo = {p: [(m, t) for m in range(n) for t in triggers(cell, states[m])] for p in range(n)}
+    into = [sum(m == v for p in todo for m, _ in todo[p]) for v in range(n)]
+    need_out = [v for v in range(n) for _ in range(into[v] - len(todo[v]))]
+    need_in = [v for v in range(n) for _ in range(len(todo[v]) - into[v])]
+    for u, v in zip(need_out, need_in):
+        todo[u].append((v, clk))
+    stack, seq = [(0, None)], []
+    while stack:
+        v = stack[-1][0]
+        if todo[v]:
+            stack.append(todo[v].pop(0))
+        else:
+            seq.append(stack.pop())
+    return [(states[m], t) for m, t in seq[::-1]]
+
+
+def cycle(cell, m, trig, single=False):
+    """Phases of one cycle: [({pin: level}, output that moves or None)].
+
+    CLK trigger: the rails of m rise (CLK low), CLK rises (evaluation), CLK falls (precharge,
+    rails still high), the rails fall. Rail trigger r: CLK and the other rails of m rise, r
+    rises (evaluation), CLK falls, the rails fall. single=True (pin capacitance) moves one
+    pin per phase: with CLK low the rails rise in reverse order and fall in order; with a rail
+    trigger the other rails rise one by one before r, and r falls first. So in a two-input
+    cell every rail rises and falls both while the other input's rail is low and while it
+    is high."""
+    clk, o = CELLS[cell]["clock"], raised(cell, m)
+    rest = [q for q in m if q != trig]
+    if trig in (None, clk):
+        up = [{r: 1 for r in m}] if not single else [{r: 1} for r in reversed(m)]
+        ph = [(e, None) for e in up] + [({clk: 1}, o)]
+        down = list(m)
+    else:
+        up = [{clk: 1, **{q: 1 for q in rest}}] if not single else [{clk: 1}] + [{q: 1} for q in rest]
+        ph = [(e, None) for e in up] + [({trig: 1}, o)]
+        down = [trig] + rest
+    ph.append(({clk: 0}, o))
+    ph += [({r: 0 for r in down}, None)] if not single else [({r: 0}, None) for r in down]
+    return ph
+
+
+# ---- one run: the walk at one slew, the loads in turn ---------------------------------------
 class Deck:
-    """Piecewise-linear sources and per-phase measurements for one ngspice run."""
+    """Piecewise-linear sources for the walk at one slew (every input edge has that slew)
+    and the phases the measurements are taken from."""
 
-    def __init__(self, cell, corner):
-        self.cell, self.corner, self.vdd = cell, corner, spice.CORNERS[corner]["vdd"]
-        self.t = 0.0
-        self.pwl = {p: [(0.0, 0.0)] for p in rails(cell) + [CELLS[cell]["clock"]]}
-        self.meas = []          # (name, meas text); the load index is appended to each name
+    def __init__(self, cell, corner, slew, single=False):
+        self.cell, self.corner, self.slew, self.single = cell, corner, slew, single
+        self.vdd = spice.CORNERS[corner]["vdd"]
+        self.rp = ramp_ps(slew)
+        clk = CELLS[cell]["clock"]
+        self.pins = rails(cell) + [clk]
+        self.pwl = {p: [(0, 0)] for p in self.pins}
+        self.phases = []        # dict(t0, length (ps), edges, out, state, prev, trigger, measured)
+        self.t = 0
+        prev = None
+        for m, trig in walk(cell):
+            for edges, out in cycle(cell, m, trig, single):
+                hold = HOLD_IN if not out else HOLD_PRE if edges.get(clk) == 0 else HOLD_EVAL
+                for pin, level in edges.items():
+                    v0 = self.pwl[pin][-1][1]
+                    self.pwl[pin] += [(self.t + OFFSET, v0), (self.t + OFFSET + self.rp, level)]
+                self.phases.append(dict(t0=self.t, length=OFFSET + self.rp + hold, edges=edges, out=out,
+                                        state=m, prev=prev, trigger=trig, measured=trig is not None))
+                self.t += OFFSET + self.rp + hold
+            prev = m
 
-    def phase(self, edges, length):
-        """edges: {pin: (level, slew)}; all ramps start OFFSET into the phase. Returns start time."""
-        t0 = self.t
-        for p, (level, slew) in edges.items():
-            v0 = self.pwl[p][-1][1]
-            self.pwl[p] += [(t0 + OFFSET, v0), (t0 + OFFSET + ramp(slew), level * self.vdd)]
-        self.t += length
-        return t0
+    def corners(self):
+        """Times (ns) of every ramp corner: ngspice lands on each one and restarts from it
+        with a backward-Euler step."""
+        return np.unique(np.array([t for w in self.pwl.values() for t, _ in w], float)) / 1000
 
-    def m(self, name, text):
-        self.meas.append((name, text))
-
-    def edge_meas(self, tag, t0, length, pin, out, rise):
-        """Delay, transition, energy of an output edge caused by `pin`, and the output's end level."""
-        d, v = ("rise", "fall")[not rise], self.vdd
-        a, b = (LO, HI) if rise else (HI, LO)
-        self.m(f"{tag}_d", f"trig v({pin}) val={v / 2} td={t0}n {d}=1 targ v({out}) val={v / 2} td={t0}n {d}=1")
-        self.m(f"{tag}_t", f"trig v({out}) val={a * v} td={t0}n {d}=1 targ v({out}) val={b * v} td={t0}n {d}=1")
-        self.m(f"{tag}_e", f"integ i(vvdd) from={t0}n to={t0 + length}n")
-        self.m(f"{tag}_end", f"find v({out}) at={t0 + length - OFFSET}n")
-
-    def text(self, netlist):
+    def text(self, netlist, loads, trtols, tmax=TMAX):
         c = CELLS[self.cell]
         conn = {p: p.lower() for p in spice.subckt_ports(netlist, self.cell)}
         conn.update(VDD="vdd", VSS="0")
-        src = "".join(f"v{p.lower()} {p.lower()} 0 pwl(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in w) + ")\n"
-                      for p, w in self.pwl.items())
-        loads = "".join(f"cl{o.lower()} {o.lower()} 0 {LOADS[0]}p\n" for o in c["outputs"])
-        ctl = []
-        for k, load in enumerate(LOADS):
+        src = "".join(f"v{p.lower()} {p.lower()} 0 pwl(" + " ".join(f"{t}p {v * self.vdd:.6g}" for t, v in w)
+                      + ")\n" for p, w in self.pwl.items())
+        cl = "".join(f"cl{o.lower()} {o.lower()} 0 {loads[0]}p\n" for o in c["outputs"])
+        save = " ".join([f"v({o.lower()})" for o in c["outputs"]] + ["i(vvdd)"]
+                        + [f"i(v{p.lower()})" for p in self.pins])
+        ctl = ["set filetype=binary"]
+        for k, (load, trtol) in enumerate(zip(loads, trtols)):
+            ctl.append(f"option trtol={trtol:g}")
             ctl += [f"alter cl{o.lower()} = {load}p" for o in c["outputs"]]
-            ctl.append(f"tran {TMAX / 5}n {self.t}n 0 {TMAX}n")
-            ctl += [f"meas tran {n}_{k} " + t for n, t in self.meas]
-        return (spice.header(self.corner) + OPTIONS + f".include {netlist}\n"
-                + f"vvdd vdd 0 {self.vdd}\n" + src + loads
+            ctl += [f"tran 1p {self.t}p 0 {tmax:g}n", f"write load{k}.raw {save}", "destroy all"]
+        return (spice.header(self.corner) + f".option reltol={RELTOL:g}\n"
+                + f".include {netlist}\nvvdd vdd 0 {self.vdd}\n" + src + cl
                 + spice.instance("xdut", self.cell, netlist, conn) + "\n"
                 + ".control\n" + ONE_THREAD + "\n".join(ctl) + "\n.endc\n.end\n")
 
 
-def state_deck(cell, corner, slew, m):
-    """All arcs of minterm m at one slew: CLK edges with the rails waiting, then each rail last."""
-    c = CELLS[cell]
-    clk = c["clock"]
-    out = [o for o in c["outputs"] if m in cover(cell, o)][0]
-    other = [o for o in c["outputs"] if o != out][0]
-    fast = SLEWS[0]
-    long_ = ramp(max(slew, fast)) + SETTLE
-    dk = Deck(cell, corner)
-    lo_out, lo_oth = out.lower(), other.lower()
+def read_raw(path):
+    """ngspice binary raw file (one real plot) -> {vector name (lower case): array}."""
+    data = Path(path).read_bytes()
+    head, _, body = data.partition(b"Binary:\n")
+    lines = head.decode().splitlines()
+    nvar = int(next(ln for ln in lines if ln.startswith("No. Variables:")).split(":")[1])
+    npts = int(next(ln for ln in lines if ln.startswith("No. Points:")).split(":")[1])
+    i = lines.index("Variables:")
+    names = [lines[i + 1 + k].split()[1].lower() for k in range(nvar)]
+    a = np.frombuffer(body, dtype="<f8", count=nvar * npts).reshape(npts, nvar)
+    return {n: a[:, k].copy() for k, n in enumerate(names)}
 
-    def quiet(tag, t0):
-        dk.m(f"{tag}_q", f"max v({lo_oth}) from={t0}n to={t0 + long_}n")
 
-    # CLK arcs: rails wait, CLK rises (evaluation), CLK falls (precharge)
-    dk.phase({r: (1, fast) for r in m}, long_)
-    t0 = dk.phase({clk: (1, slew)}, long_)
-    dk.edge_meas("cr", t0, long_, clk.lower(), lo_out, True)
-    dk.m("cr_c", f"integ i(v{clk.lower()}) from={t0}n to={t0 + long_}n")
-    quiet("cr", t0)
-    t0 = dk.phase({clk: (0, slew)}, long_)
-    dk.edge_meas("cf", t0, long_, clk.lower(), lo_out, False)
-    dk.m("cf_c", f"integ i(v{clk.lower()}) from={t0}n to={t0 + long_}n")
-    dk.phase({r: (0, fast) for r in m}, long_)
-    # rail arcs: CLK high, the other rails of m, then rail r last
-    for i, r in enumerate(m):
-        if r not in triggers(cell, m):          # the DPDN does not wait for r: no r arc in m
+# ---- measurements on the samples ------------------------------------------------------------
+class Unresolved(RuntimeError):
+    """A measured edge holds fewer than EDGE_POINTS steps between its 20 % and 80 % points."""
+
+
+def resolved(trans, step):
+    """The step resolves an edge of 20-80 % time `trans`: at least EDGE_POINTS steps in it."""
+    return step * EDGE_POINTS <= trans
+
+
+def crossing(t, v, level, rise, start):
+    """First time after `start` at which v passes `level` upwards (rise) or downwards, read
+    from the cubic through the four samples around the pass; None if it does not pass."""
+    k0 = max(int(np.searchsorted(t, start, "right")), 1)
+    a, b = v[k0 - 1:-1], v[k0:]
+    hit = np.nonzero((a < level) & (b >= level) if rise else (a > level) & (b <= level))[0]
+    if not len(hit):
+        return None
+    k = k0 + int(hit[0])
+    lo, h = t[k - 1], t[k] - t[k - 1]
+    i = min(max(k - 2, 0), len(t) - 4)
+    c = np.polyfit((t[i:i + 4] - lo) / h, v[i:i + 4], 3)
+    x0, x1 = 0.0, 1.0                                   # the cubic passes `level` in between: bisect
+    for _ in range(50):
+        xm = (x0 + x1) / 2
+        if (np.polyval(c, xm) < level) == rise:
+            x0 = xm
+        else:
+            x1 = xm
+    return lo + h * (x0 + x1) / 2
+
+
+def charge(t, i, corners):
+    """Running integral of a current over the samples as ngspice integrates it: trapezoids,
+    except the backward-Euler step that follows each ramp corner."""
+    h = t[1:] - t[:-1]
+    k = np.minimum(np.searchsorted(corners, t[:-1]), len(corners) - 1)
+    euler = np.abs(corners[k] - t[:-1]) < 1e-7
+    return np.concatenate(([0.0], np.cumsum(np.where(euler, h * i[1:], h * (i[1:] + i[:-1]) / 2))))
+
+
+def max_step(t, a, b):
+    """Largest step of the samples that cover [a, b]."""
+    i, j = max(int(np.searchsorted(t, a, "right")) - 1, 0), int(np.searchsorted(t, b, "left"))
+    return float(np.max(np.diff(t[i:j + 1])))
+
+
+def measure(deck, w, load, where):
+    """Every phase of one run -> (instances, caps): instances {(pin, out, rise): [dict(delay,
+    trans, energy, points, prev, state)]} in ns and pJ, caps {(pin, rise): [pF]} of the phases
+    that move one pin. Raises when an output does not settle or rises when it must not, and
+    Unresolved when the step does not resolve a measured edge."""
+    cell, vdd = deck.cell, deck.vdd
+    outs = CELLS[cell]["outputs"]
+    t = w["time"] * 1e9
+    corners = deck.corners()
+    q = {name: charge(t, w[name], corners) * 1e-9 for name in w if name.startswith("i(")}   # C
+
+    def delivered(name, a, b):
+        """Charge a source gives over [a, b] (both ends in quiet stretches: no interpolation)."""
+        ka, kb = (max(int(np.searchsorted(t, x, "right")) - 1, 0) for x in (a, b))
+        return -(q[name][kb] - q[name][ka])
+
+    inst, caps = {}, {}
+    for ph in deck.phases:
+        a = ph["t0"] / 1000
+        b = a + ph["length"] / 1000
+        i, j = np.searchsorted(t, a), np.searchsorted(t, b)
+        what = (f"{where}: " + " ".join(f"{p} {'rise' if v else 'fall'}" for p, v in ph["edges"].items())
+                + f" at {a:.3f} ns (load {load} pF)")
+        for o in outs:
+            v = w[f"v({o.lower()})"]
+            if o != ph["out"] and np.max(v[i:j + 1]) > QUIET * vdd:
+                raise RuntimeError(f"{what}: {o} rose")
+            end = np.interp(b - OFFSET / 1000, t, v) / vdd
+            if o == ph["out"] and abs(end - list(ph["edges"].values())[0]) > SETTLED:
+                raise RuntimeError(f"{what}: {o} ended at {end:.2f} VDD")
+        if len(ph["edges"]) == 1:
+            (pin, level), = ph["edges"].items()
+            cq = delivered(f"i(v{pin.lower()})", a, b) / vdd * 1e12                 # pF
+            caps.setdefault((pin, bool(level)), []).append(cq if level else -cq)
+        if deck.single or not (ph["out"] and ph["measured"]):
             continue
-        tag = f"r{i}"
-        dk.phase({clk: (1, fast)}, long_)
-        dk.phase({q: (1, fast) for q in m if q != r}, long_)
-        t0 = dk.phase({r: (1, slew)}, long_)
-        dk.edge_meas(tag + "r", t0, long_, r.lower(), lo_out, True)
-        dk.m(tag + "r_c", f"integ i(v{r.lower()}) from={t0}n to={t0 + long_}n")
-        quiet(tag + "r", t0)
-        dk.phase({clk: (0, fast)}, long_)
-        t0 = dk.phase({q: (0, slew if q == r else fast) for q in m}, long_)
-        dk.m(tag + "f_c", f"integ i(v{r.lower()}) from={t0}n to={t0 + long_}n")
-    return dk, out
+        rise, v = bool(level), w[f"v({ph['out'].lower()})"]
+        t_in = a + (OFFSET + deck.rp / 2) / 1000                                     # input at VDD/2
+        tc = crossing(t, v, vdd / 2, rise, a)
+        t1 = crossing(t, v, (LO if rise else HI) * vdd, rise, a)
+        t2 = crossing(t, v, (HI if rise else LO) * vdd, rise, a)
+        if None in (tc, t1, t2):
+            raise RuntimeError(f"{what}: no {ph['out']} edge")
+        trans, step = t2 - t1, max_step(t, t1, t2)
+        if not resolved(trans, step):
+            raise Unresolved(f"{what}: step {step * 1e3:.2f} ps does not resolve the "
+                             f"{trans * 1e3:.1f} ps {ph['out']} edge")
+        energy = delivered("i(vvdd)", a, b) * vdd * 1e12 - (load * vdd * vdd if rise else 0.0)   # pJ
+        inst.setdefault((pin, ph["out"], rise), []).append(
+            dict(delay=tc - t_in, trans=trans, energy=energy, points=trans / step, prev=ph["prev"],
+                 state=ph["state"]))
+    return inst, caps
 
 
-def _run_state(job):
-    cell, corner, si, mi, netlist, run_root = job
-    m = minterms(cell)[mi][0]
-    dk, out = state_deck(cell, corner, SLEWS[si], m)
-    run_dir = Path(run_root) / f"{cell}_{corner}_m{mi}_s{si}"
-    _, meas = spice.run(dk.text(netlist), run_dir)
-    vdd = dk.vdd
+def trtol(k, single=False, finer=1):
+    """ngspice's TRTOL for load index k. The truncation error of the trapezoidal rule goes
+    as the cube of the step, so steps `finer` times finer need it finer**3 times tighter."""
+    return (CAP_TRTOL if single else TRTOL[k]) / finer ** 3
+
+
+def run_deck(job):
+    """One ngspice run: the walk of a cell at one slew, the loads `ks` (indices) in turn ->
+    {k: (instances, caps)}. single: the pin-capacitance walk. finer: every step that many
+    times finer. A load whose edges the step does not resolve is run again with finer steps."""
+    cell, corner, si, ks, netlist, run_dir, single, finer = job
+    deck = Deck(cell, corner, SLEWS[si], single)
+    run_dir = Path(run_dir)
+    spice.run(deck.text(netlist, [LOADS[k] for k in ks], [trtol(k, single, finer) for k in ks], TMAX / finer),
+              run_dir)
     res = {}
-    for k, load in enumerate(LOADS):
-        def g(name):
-            key = f"{name}_{k}"
-            if key not in meas:
-                raise RuntimeError(f"measurement {key} missing in {run_dir}")
-            return meas[key]
-
-        # phase tags -> (related pin, rise?)
-        tags = [("cr", CELLS[cell]["clock"], True), ("cf", CELLS[cell]["clock"], False)]
-        tags += [(f"r{i}r", r, True) for i, r in enumerate(m) if r in triggers(cell, m)]
-        for tag, pin, rise in tags:
-            end = g(tag + "_end") / vdd
-            if abs(end - rise) > SETTLED:
-                raise RuntimeError(f"{run_dir}: {out} ended at {end:.2f} VDD after {tag} (load {load} pF)")
-            if rise and g(tag + "_q") / vdd > QUIET:
-                raise RuntimeError(f"{run_dir}: the other output rose after {tag} (load {load} pF)")
-            energy = -g(tag + "_e") * vdd * 1e12 - (load * vdd * vdd if rise else 0.0)   # pJ
-            res[(pin, out, rise, k)] = dict(delay=g(tag + "_d") * 1e9, trans=g(tag + "_t") * 1e9,
-                                            energy=energy)
-        # pin charge (pC) / VDD -> pF; the source delivers negative current on a rise
-        caps = [(CELLS[cell]["clock"], True, -g("cr_c")), (CELLS[cell]["clock"], False, g("cf_c"))]
-        for i, r in enumerate(m):
-            if r in triggers(cell, m):
-                caps += [(r, True, -g(f"r{i}r_c")), (r, False, g(f"r{i}f_c"))]
-        for pin, rise, q in caps:
-            res[("cap", pin, rise, k)] = q / vdd * 1e12
-    return si, mi, res
+    for n, k in enumerate(ks):
+        try:
+            res[k] = measure(deck, read_raw(run_dir / f"load{n}.raw"), LOADS[k], run_dir)
+        except Unresolved:
+            for r in range(1, REFINE_RUNS + 1):
+                f = finer * REFINE ** r
+                sub = run_dir / f"load{n}_refine{r}"
+                spice.run(deck.text(netlist, [LOADS[k]], [trtol(k, single, f)], TMAX / f), sub)
+                try:
+                    res[k] = measure(deck, read_raw(sub / "load0.raw"), LOADS[k], sub)
+                    break
+                except Unresolved:
+                    if r == REFINE_RUNS:
+                        raise
+    return res
 
 
 # ---- leakage: one transient, one instance per state, currents once settled --------------
@@ -276,8 +423,8 @@ def leakage(cell, corner, netlist, run_root):
     c = CELLS[cell]
     clk = c["clock"]
     vdd = spice.CORNERS[corner]["vdd"]
-    fast = ramp(SLEWS[0])
-    states = [((), None)] + [(m, [o for o in c["outputs"] if m in cover(cell, o)][0]) for m, _ in minterms(cell)]
+    fast, off = ramp(SLEWS[0]), OFFSET / 1000
+    states = [((), None)] + [(m, raised(cell, m)) for m, _ in minterms(cell)]
     lines, checks = [], []
     for i, (m, out) in enumerate(states):
         high = set(m) | ({clk} if out else set())
@@ -285,14 +432,14 @@ def leakage(cell, corner, netlist, run_root):
         conn.update(VDD=f"vdd_{i}", VSS="0")
         lines.append(f"vvdd_{i} vdd_{i} 0 {vdd}")
         for p in rails(cell) + [clk]:
-            t = 2 * OFFSET if p == clk else OFFSET         # rails first, then CLK
+            t = 2 * off if p == clk else off               # rails first, then CLK
             v = vdd if p in high else 0
             lines.append(f"v{p.lower()}_{i} {p.lower()}_{i} 0 pwl(0 0 {t}n 0 {t + fast}n {v})")
         lines.append(spice.instance(f"xs{i}", cell, netlist, conn))
         checks += [(f"{o.lower()}_{i}", vdd if o == out else 0.0) for o in c["outputs"]]
     end = f"at={LEAK_T}n"
     deck = (spice.header(corner) + LEAK_OPT + f".include {netlist}\n" + "\n".join(lines) + "\n"
-            + ".control\n" + ONE_THREAD + f"tran 1n {LEAK_T + OFFSET}n 0 {LEAK_T / 100}n\n"
+            + ".control\n" + ONE_THREAD + f"tran 1n {LEAK_T + off}n 0 {LEAK_T / 100}n\n"
             + "".join(f"meas tran lk_{i} find i(vvdd_{i}) {end}\n" for i in range(len(states)))
             + "".join(f"meas tran lv_{n} find v({n}) {end}\n" for n, _ in checks)
             + ".endc\n.end\n")
@@ -309,38 +456,66 @@ def leakage(cell, corner, netlist, run_root):
     return res
 
 
-# ---- characterisation of all cells at one corner ------------------------------------------
-def characterise(corner, source="pex", cells=NAMES, workers=None):
-    """{cell: dict(tables, caps, leak)} at one corner; runs in a process pool."""
-    run_root = paths.build("liberty", source, corner)
-    jobs, nets = [], {}
+# ---- characterisation -----------------------------------------------------------------------
+CAP_LOADS = (0,)     # load index of the pin-capacitance walk (the input charge hardly depends on it)
+
+
+def collect(cell, runs, cap_runs):
+    """Tables and pin caps of one cell from its runs: runs[si][k] = (instances, caps)."""
+    states = [m for m, _ in minterms(cell)]
+    tables = {}
+    for pin, o, ms in arcs(cell):
+        for rise in directions(cell, pin):
+            for si in range(len(SLEWS)):
+                for k in range(len(LOADS)):
+                    got = runs[si][k][0].get((pin, o, rise), [])
+                    for m in ms:
+                        seen = {x["prev"] for x in got if x["state"] == m}
+                        if seen != set(states):
+                            raise RuntimeError(f"{cell} {pin}->{o} in {m}: measured after {sorted(seen)} only")
+            for q in ("delay", "trans", "energy"):
+                tables[(pin, o, rise, q)] = [[max(x[q] for x in runs[si][k][0][(pin, o, rise)])
+                                              for k in range(len(LOADS))] for si in range(len(SLEWS))]
+    caps = {(pin, rise): max(x for k in cap_runs for x in cap_runs[k][1][(pin, rise)])
+            for pin in rails(cell) + [CELLS[cell]["clock"]] for rise in (True, False)}
+    return tables, caps
+
+
+def characterise_all(corners, source="pex", cells=NAMES, workers=None):
+    """{corner: {cell: dict(tables, caps, leak)}}; one process pool for every run."""
+    nets = {}
     for cell in cells:
         nets[cell] = spice.netlist(cell, source)
         if not Path(nets[cell]).is_file():
             raise FileNotFoundError(f"no {source} netlist {nets[cell]}")
-        jobs += [(cell, corner, si, mi, str(nets[cell]), str(run_root))
-                 for si in range(len(SLEWS)) for mi in range(len(minterms(cell)))]
-    workers = min(workers or os.cpu_count(), os.cpu_count(), len(jobs))
-    raw = {cell: {} for cell in cells}
-    with ProcessPoolExecutor(max_workers=workers) as ex:
-        leaks = {cell: ex.submit(leakage, cell, corner, str(nets[cell]), str(run_root)) for cell in cells}
-        for job, (si, mi, res) in zip(jobs, ex.map(_run_state, jobs)):
-            raw[job[0]][(si, mi)] = res
-    out = {}
-    for cell in cells:
-        by_slew = [[raw[cell][(si, mi)] for mi in range(len(minterms(cell)))] for si in range(len(SLEWS))]
-
-        def worst(results, key, q=None):
-            return max((res[key] if q is None else res[key][q]) for res in results if key in res)
-
-        tables = {(pin, o, rise, q): [[worst(by_slew[si], (pin, o, rise, k), q) for k in range(len(LOADS))]
-                                      for si in range(len(SLEWS))]
-                  for pin, o, _ in arcs(cell) for rise in directions(cell, pin)
-                  for q in ("delay", "trans", "energy")}
-        caps = {(pin, rise): max(worst(by_slew[MID], ("cap", pin, rise, k)) for k in range(len(LOADS)))
-                for pin in rails(cell) + [CELLS[cell]["clock"]] for rise in (True, False)}
-        out[cell] = dict(tables=tables, caps=caps, leak=leaks[cell].result())
+    jobs = []
+    for corner in corners:
+        for cell in cells:
+            root = paths.build("liberty", source, corner)
+            jobs += [(cell, corner, si, tuple(range(len(LOADS))), str(nets[cell]), str(root / f"{cell}_s{si}"),
+                      False, 1) for si in reversed(range(len(SLEWS)))]
+            jobs.append((cell, corner, MID, CAP_LOADS, str(nets[cell]), str(root / f"{cell}_caps"), True, 1))
+    with ProcessPoolExecutor(max_workers=spice.workers(workers, len(jobs))) as ex:
+        futs = [ex.submit(run_deck, j) for j in jobs]
+        leaks = {(corner, cell): ex.submit(leakage, cell, corner, str(nets[cell]),
+                                           str(paths.build("liberty", source, corner)))
+                 for corner in corners for cell in cells}
+        runs = {}
+        for j, f in zip(jobs, futs):
+            runs.setdefault((j[1], j[0]), {})["caps" if j[6] else j[2]] = f.result()
+    out = {corner: {} for corner in corners}
+    for corner in corners:
+        for cell in cells:
+            r = runs[(corner, cell)]
+            tables, caps = collect(cell, r, r["caps"])
+            out[corner][cell] = dict(tables=tables, caps=caps, leak=leaks[(corner, cell)].result())
     return out
+
+
+def characterise(corner, source="pex", cells=NAMES, workers=None):
+    """{cell: dict(tables, caps, leak)} at one corner."""
+    return characterise_all((corner,), source, cells, workers)[corner]
+
 
 
 # ---- writer ---------------------------------------------------------------------------------
@@ -374,11 +549,14 @@ HEADER_NOTE = """\
     CLK -> Y, Y_N   positive_unate; cell_rise = evaluation with the input
                     rails already high, cell_fall = precharge (CLK falls).
     rail -> output  positive_unate, rise tables only, for each output the
-                    rail can raise: the rail arrives last, after CLK rose
-                    (cascaded SABL). Outputs fall only on precharge.
-  Tables hold the worst value over the input states giving the arc.
+                    rail can raise, in the states whose DPDN waits for it:
+                    the rail arrives last, after CLK rose (cascaded SABL).
+                    Outputs fall only on precharge.
+  Every measured edge follows a full cycle of every input state; tables hold
+  the worst value over the input states giving the arc and the states before.
   internal_power = supply energy of the edge minus C*V^2 on a rising output.
-  Pin capacitance: worst charge/VDD at input slew {mid_slew} ns.
+  Pin capacitance: worst charge/VDD at input slew {mid_slew} ns, each rail
+  moving alone, with the other input's rail low and high.
   Leakage per state: precharge, and each evaluated input state.
 """
 
@@ -465,16 +643,22 @@ def lib_text(corner, chars, source):
             + "".join(cell_text(cell, chars[cell]) for cell in chars) + "}\n")
 
 
-def write(corner, source="pex", out_dir=None, cells=NAMES):
-    chars = characterise(corner, source, cells)
-    p = lib_path(corner, out_dir)
-    p.parent.mkdir(parents=True, exist_ok=True)
-    p.write_text(lib_text(corner, chars, source))
-    return p
+def write(corner, source="pex", out_dir=None, cells=NAMES, workers=None):
+    return _write({corner: characterise(corner, source, cells, workers)}, source, out_dir)[0]
 
 
-def write_all(source="pex", out_dir=None):
-    return [write(corner, source, out_dir) for corner in spice.CORNERS]
+def write_all(source="pex", out_dir=None, workers=None):
+    return _write(characterise_all(tuple(spice.CORNERS), source, NAMES, workers), source, out_dir)
+
+
+def _write(chars, source, out_dir):
+    res = []
+    for corner, data in chars.items():
+        p = lib_path(corner, out_dir)
+        p.parent.mkdir(parents=True, exist_ok=True)
+        p.write_text(lib_text(corner, data, source))
+        res.append(p)
+    return res
 
 
 # ---- reader and comparison -----------------------------------------------------------------
@@ -586,8 +770,9 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--source", default="pex", choices=("pex", "cdl"))
     ap.add_argument("--out", default=None, help="output folder (default lib/)")
+    ap.add_argument("--workers", type=int, default=None, help="parallel ngspice runs (default $QS_WORKERS or cores)")
     a = ap.parse_args()
-    for p in write_all(a.source, a.out):
+    for p in write_all(a.source, a.out, a.workers):
         print(p)
 
 
