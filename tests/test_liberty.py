@@ -63,7 +63,25 @@ def test_tables_complete(corner, cell):
     assert all(float(x.attr("value")) > 0 for x in leaks)
 
 
-# ---- measurement ----------------------------------------------------------------------------
+# ---- the step resolves the fastest edge ----------------------------------------------------
+def test_step_resolves_fastest_edge(kit, cell):
+    """The lightest point (fastest slew, 1 fF) re-run with every step ten times finer: every
+    arc's delay and transition agree within 2 %."""
+    if not spice.pex_netlist(cell).is_file():
+        pytest.fail(f"{spice.pex_netlist(cell)} missing (run the pex step first)")
+    rows = liberty.step_check(cell, "typ", "pex")
+    bad = [f"{pin}->{out} {'rise' if rise else 'fall'} {q}: {v * 1e3:.2f} ps, {liberty.FINER}x finer {f * 1e3:.2f} ps"
+           for (pin, out, rise), q, v, f in rows if not liberty.agree(v, f)]
+    assert rows and not bad, "\n".join(bad)
+
+
+def test_step_tolerance():
+    """2 % of the finer run's figure (value, finer)."""
+    assert liberty.STEP_REL == 0.02
+    assert liberty.agree(1.019, 1.0) and liberty.agree(0.981, 1.0)
+    assert not liberty.agree(1.021, 1.0) and not liberty.agree(0.979, 1.0)
+
+
 def test_edge_resolution():
     """A measured edge holds at least EDGE_POINTS steps between its 20 % and 80 % points."""
     n = liberty.EDGE_POINTS

@@ -67,6 +67,10 @@ CAP_TRTOL = 0.2      # pin-capacitance walk (charges, no edge timing)
 RELTOL = 1e-4
 EDGE_POINTS = 3
 REFINE, REFINE_RUNS = 2, 2
+# The step check (tests): a point re-run with every step FINER times finer agrees within
+# STEP_REL. The truncation error of the trapezoidal rule goes as the cube of the step, so
+# TRTOL / FINER**3 (with TMAX / FINER) makes the steps FINER times finer.
+FINER, STEP_REL = 10, 0.02
 # OMP_NUM_THREADS alone leaves ngspice two threads, which thrash when runs share cores.
 ONE_THREAD = "set num_threads=1\n"
 SETTLED = 0.05       # an output must end each phase within 5 % of its rail
@@ -283,6 +287,11 @@ class Unresolved(RuntimeError):
 def resolved(trans, step):
     """The step resolves an edge of 20-80 % time `trans`: at least EDGE_POINTS steps in it."""
     return step * EDGE_POINTS <= trans
+
+
+def agree(value, finer):
+    """A table figure agrees with its re-run at a finer step: within STEP_REL of it."""
+    return abs(value - finer) <= STEP_REL * abs(finer)
 
 
 def crossing(t, v, level, rise, start):
@@ -516,6 +525,20 @@ def characterise(corner, source="pex", cells=NAMES, workers=None):
     """{cell: dict(tables, caps, leak)} at one corner."""
     return characterise_all((corner,), source, cells, workers)[corner]
 
+
+def step_check(cell, corner="typ", source="pex", workers=None):
+    """The lightest point (fastest slew, lightest load) run as characterised and with every
+    step FINER times finer: [(arc, quantity, value, finer value)] for the delay and the
+    transition of every arc (worst over the states and previous states, as in the tables)."""
+    net = spice.netlist(cell, source)
+    if not Path(net).is_file():
+        raise FileNotFoundError(f"no {source} netlist {net}")
+    root = paths.build("liberty_step", source, corner)
+    jobs = [(cell, corner, 0, (0,), str(net), str(root / f"{cell}_x{f}"), False, f) for f in (1, FINER)]
+    with ProcessPoolExecutor(max_workers=spice.workers(workers, len(jobs))) as ex:
+        (normal, _), (fine, _) = [r[0] for r in ex.map(run_deck, jobs)]
+    return [(arc, q, max(x[q] for x in normal[arc]), max(x[q] for x in fine[arc]))
+            for arc in sorted(fine) for q in ("delay", "trans")]
 
 
 # ---- writer ---------------------------------------------------------------------------------
