@@ -51,9 +51,14 @@ axes). To STA an SABL gate is combinational: CLK carries no `clock`
 attribute, so a path from a flip-flop runs through it. CLK -> Y / Y_N are
 positive-unate arcs (rise = evaluation with the rails waiting, fall =
 precharge); each data rail -> the outputs it can raise is a positive-unate
-rise arc (the rail arriving last, as in a cascaded SABL chain). Details at
-the top of `qs/views/liberty.py`. `verilog/` models take their `specify`
-delays from the typical file.
+rise arc (the rail arriving last, as in a cascaded SABL chain; only in the
+states whose DPDN waits for that rail). Every measured edge follows a full
+cycle of every input state and each table entry is the worst over the states
+before it; the transient step is refined on the edges (a re-run of the
+lightest point with ten times finer steps agrees within 2 %, a test). Details
+at the top of `qs/views/liberty.py`. `verilog/` models take their `specify`
+delays from the typical file. Parallel ngspice runs: `QS_WORKERS` (default:
+one per core).
 
 ## How a cell is made
 
