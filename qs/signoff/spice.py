@@ -87,7 +87,8 @@ def run(deck, run_dir, name="deck"):
     p = subprocess.run(["ngspice", "-b", sp.name], cwd=run_dir, env=env,
                        capture_output=True, text=True)
     (run_dir / f"{name}.out").write_text(p.stdout + p.stderr)
-    if p.returncode != 0 or "simulation(s) aborted" in p.stdout:
+    # an aborted analysis inside .control is reported on stderr and need not change the exit code
+    if p.returncode != 0 or "simulation(s) aborted" in p.stdout + p.stderr:
         raise RuntimeError(f"ngspice failed in {run_dir}/{name}.out")
     return p.stdout, measures(p.stdout)
 
