@@ -172,3 +172,30 @@ def test_collect_needs_every_previous_state():
     full[2][3] = (short, caps)
     with pytest.raises(RuntimeError, match="measured after"):
         liberty.collect(cell, full, {0: (inst, caps)})
+
+
+def test_retry_on_timestep_too_small(monkeypatch, tmp_path):
+    """A load that ngspice ends with "Timestep too small" is run again alone with TMAX * RETRY;
+    any other failure is an error."""
+    cell = "qs_and2_sabl_1"
+    deck = liberty.Deck(cell, "typ", liberty.SLEWS[0])
+    net = spice.cdl_netlist(cell)
+    calls = []
+
+    def fake(text, run_dir, name="deck"):
+        calls.append(float(text.split("tran 1p ")[1].split()[2].rstrip("n")))
+        if len(calls) == 1:
+            (run_dir / "deck.out").write_text(msg)
+            raise RuntimeError("ngspice failed")
+        return "", {}
+
+    monkeypatch.setattr(liberty.spice, "run", fake)
+    msg = "doAnalyses: TRAN:  Timestep too small; time = 7e-09"
+    raws = liberty.simulate(deck, net, [0], 1, tmp_path)
+    assert calls == [liberty.TMAX, pytest.approx(liberty.TMAX * liberty.RETRY)]
+    assert raws == [tmp_path / "load0_retry" / "load0.raw"]
+    calls.clear()
+    msg = "some other error"
+    with pytest.raises(RuntimeError):
+        liberty.simulate(deck, net, [0], 1, tmp_path)
+    assert len(calls) == 1

@@ -61,12 +61,16 @@ HOLD_PRE = 12000     # ps after a precharge ramp, rails still high (a longer pre
 # loads have slower edges). Each measured output edge must hold EDGE_POINTS steps between its
 # 20 % and 80 % points, else that load is re-run with steps REFINE times finer (at most
 # REFINE_RUNS times); crossings are read from the cubic through the samples around them.
-TMAX = 1.0           # ns
-TRTOL = (0.05, 0.2, 0.5, 1.0, 1.0)
+TMAX = 1.0           # ns (2 ns and more: Newton fails on slow-slew evaluations)
+TRTOL = (0.035, 0.3, 0.7, 1.0, 1.0)
 CAP_TRTOL = 0.2      # pin-capacitance walk (charges, no edge timing)
 RELTOL = 1e-4
 EDGE_POINTS = 3
-REFINE, REFINE_RUNS = 2, 2
+REFINE, REFINE_RUNS = 1.5, 3
+# ngspice now and then ends a run with "timestep too small" for some values of TMAX only
+# (Newton failing after a long step into an evaluation, or time one rounding step short of a
+# ramp corner): such a load is run again alone with TMAX * RETRY.
+RETRY = 0.5
 # The step check (tests): a point re-run with every step FINER times finer agrees within
 # STEP_REL. The truncation error of the trapezoidal rule goes as the cube of the step, so
 # TRTOL / FINER**3 (with TMAX / FINER) makes the steps FINER times finer.
@@ -305,11 +309,11 @@ def crossing(t, v, level, rise, start):
     k = k0 + int(hit[0])
     lo, h = t[k - 1], t[k] - t[k - 1]
     i = min(max(k - 2, 0), len(t) - 4)
-    c = np.polyfit((t[i:i + 4] - lo) / h, v[i:i + 4], 3)
+    c = [float(x) for x in np.polyfit((t[i:i + 4] - lo) / h, v[i:i + 4], 3)]
     x0, x1 = 0.0, 1.0                                   # the cubic passes `level` in between: bisect
     for _ in range(50):
         xm = (x0 + x1) / 2
-        if (np.polyval(c, xm) < level) == rise:
+        if (((c[0] * xm + c[1]) * xm + c[2]) * xm + c[3] < level) == rise:
             x0 = xm
         else:
             x1 = xm
@@ -339,6 +343,8 @@ def measure(deck, w, load, where):
     cell, vdd = deck.cell, deck.vdd
     outs = CELLS[cell]["outputs"]
     t = w["time"] * 1e9
+    if t[-1] < deck.t / 1000 - 1e-6:
+        raise RuntimeError(f"{where}: the run stops at {t[-1]:.3f} ns of {deck.t / 1000:.3f} ns (load {load} pF)")
     corners = deck.corners()
     q = {name: charge(t, w[name], corners) * 1e-9 for name in w if name.startswith("i(")}   # C
 
@@ -391,6 +397,34 @@ def trtol(k, single=False, finer=1):
     return (CAP_TRTOL if single else TRTOL[k]) / finer ** 3
 
 
+def complete(deck, raw):
+    """The raw file exists and reaches the end of the walk."""
+    if not Path(raw).is_file():
+        return False
+    return read_raw(raw)["time"][-1] * 1e12 >= deck.t - 1
+
+
+def simulate(deck, netlist, ks, finer, run_dir):
+    """ngspice on the walk at the loads `ks`, every step `finer` times finer -> one raw file
+    per load. A load that ngspice ends with "Timestep too small" is run again alone with
+    TMAX * RETRY (see RETRY)."""
+    try:
+        spice.run(deck.text(netlist, [LOADS[k] for k in ks], [trtol(k, deck.single, finer) for k in ks],
+                            TMAX / finer), run_dir)
+    except RuntimeError:
+        if "Timestep too small" not in (Path(run_dir) / "deck.out").read_text():
+            raise
+    raws = []
+    for n, k in enumerate(ks):
+        raw = Path(run_dir) / f"load{n}.raw"
+        if not complete(deck, raw):
+            sub = Path(run_dir) / f"load{n}_retry"
+            spice.run(deck.text(netlist, [LOADS[k]], [trtol(k, deck.single, finer)], TMAX * RETRY / finer), sub)
+            raw = sub / "load0.raw"
+        raws.append(raw)
+    return raws
+
+
 def run_deck(job):
     """One ngspice run: the walk of a cell at one slew, the loads `ks` (indices) in turn ->
     {k: (instances, caps)}. single: the pin-capacitance walk. finer: every step that many
@@ -398,19 +432,17 @@ def run_deck(job):
     cell, corner, si, ks, netlist, run_dir, single, finer = job
     deck = Deck(cell, corner, SLEWS[si], single)
     run_dir = Path(run_dir)
-    spice.run(deck.text(netlist, [LOADS[k] for k in ks], [trtol(k, single, finer) for k in ks], TMAX / finer),
-              run_dir)
     res = {}
-    for n, k in enumerate(ks):
+    for n, (k, raw) in enumerate(zip(ks, simulate(deck, netlist, ks, finer, run_dir))):
         try:
-            res[k] = measure(deck, read_raw(run_dir / f"load{n}.raw"), LOADS[k], run_dir)
+            res[k] = measure(deck, read_raw(raw), LOADS[k], raw.parent)
         except Unresolved:
             for r in range(1, REFINE_RUNS + 1):
                 f = finer * REFINE ** r
                 sub = run_dir / f"load{n}_refine{r}"
-                spice.run(deck.text(netlist, [LOADS[k]], [trtol(k, single, f)], TMAX / f), sub)
+                raw, = simulate(deck, netlist, [k], f, sub)
                 try:
-                    res[k] = measure(deck, read_raw(sub / "load0.raw"), LOADS[k], sub)
+                    res[k] = measure(deck, read_raw(raw), LOADS[k], sub)
                     break
                 except Unresolved:
                     if r == REFINE_RUNS:
