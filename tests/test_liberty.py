@@ -137,22 +137,25 @@ def test_and2_early_rail():
 
 
 def test_cap_walk_orders(cell):
-    """Pin capacitance: every rail rises and falls alone, both while another input's rail is
-    high and while the other inputs are low."""
+    """Pin capacitance: every rail moves alone. It rises before CLK and after it, each time
+    both while the other inputs' rails are low and while one of them is high, and it falls
+    (CLK low) both while the others are high and while they are low."""
     deck = liberty.Deck(cell, "typ", liberty.SLEWS[liberty.MID], single=True)
-    level = {p: 0 for p in deck.pins}
+    clk = CELLS[cell]["clock"]
     inputs = CELLS[cell]["inputs"]
+    level = {p: 0 for p in deck.pins}
     seen = set()
     for ph in deck.phases:
         assert len(ph["edges"]) == 1
         (pin, v), = ph["edges"].items()
-        if pin != CELLS[cell]["clock"]:
+        if pin != clk:
             others = [r for pair in inputs if pin not in pair for r in pair]
-            seen.add((pin, v, any(level[r] for r in others)))
+            seen.add((pin, v, any(level[r] for r in others), level[clk]))
         level[pin] = v
     for r in liberty.rails(cell):
-        for v in (0, 1):
-            assert {(r, v, False), (r, v, True)} <= seen, f"{r} {'rise' if v else 'fall'}"
+        for clk_level in (0, 1):
+            assert {(r, 1, False, clk_level), (r, 1, True, clk_level)} <= seen, f"{r} rise, CLK {clk_level}"
+        assert {(r, 0, False, 0), (r, 0, True, 0)} <= seen, f"{r} fall"
 
 
 def test_collect_needs_every_previous_state():

@@ -21,8 +21,9 @@ How an SABL gate is modelled (also stated in each .lib header):
     C*V^2 for a rising output (tools add C*V^2/2 per output toggle).
   * Pin capacitance: charge drawn from the ideal ramp source over its edge /
     VDD, worst over the states and the previous states, at the middle slew;
-    each rail rises and falls alone, both while the other input's rail is low
-    and while it is high (two-input cells).
+    each rail moves alone, rising before CLK and after it (then possibly into
+    an already evaluated gate), first and last among the rails of its state,
+    and falling first and last.
   * Leakage: the settled end of a transient per state: precharge (CLK and
     rails low) and each evaluated input state (CLK high, output latched).
 Runs: one ngspice process per cell, corner and slew walks the input sequence
@@ -172,18 +173,27 @@ def arcs(cell):
 
 
 # ---- the input sequence: every state after every state -------------------------------------
-def walk(cell):
-    """[(state, trigger)], one evaluation per cycle. After the lead-in cycle (trigger None),
-    every (previous state, state, trigger) occurs as two consecutive cycles: an Eulerian
-    circuit of that graph, balanced with extra CLK-triggered cycles (measured too)."""
+def cap_kinds(cell, m):
+    """Cycles of state m in the pin-capacitance walk: (rail order, CLK high first?). The
+    orders are the rotations of m, so each rail rises and falls once first (the other
+    inputs' rails low) and once last (theirs high)."""
+    orders = [tuple(m[i:]) + tuple(m[:i]) for i in range(len(m))]
+    return [(order, clk_first) for order in orders for clk_first in (False, True)]
+
+
+def walk(cell, kinds=triggers):
+    """[(state, kind)], one evaluation per cycle; kind: the trigger (CLK or a rail arriving
+    last), or for the pin-capacitance walk a cap_kinds entry. After the lead-in cycle (kind
+    None), every (previous state, state, kind) occurs as two consecutive cycles: an Eulerian
+    circuit of that graph, balanced with extra cycles of the first kind (measured too)."""
     states = [m for m, _ in minterms(cell)]
-    n, clk = len(states), CELLS[cell]["clock"]
-    todo = {p: [(m, t) for m in range(n) for t in triggers(cell, states[m])] for p in range(n)}
+    n = len(states)
+    todo = {p: [(m, t) for m in range(n) for t in kinds(cell, states[m])] for p in range(n)}
     into = [sum(m == v for p in todo for m, _ in todo[p]) for v in range(n)]
     need_out = [v for v in range(n) for _ in range(into[v] - len(todo[v]))]
     need_in = [v for v in range(n) for _ in range(len(todo[v]) - into[v])]
     for u, v in zip(need_out, need_in):
-        todo[u].append((v, clk))
+        todo[u].append((v, kinds(cell, states[v])[0]))
     stack, seq = [(0, None)], []
     while stack:
         v = stack[-1][0]
@@ -194,29 +204,34 @@ def walk(cell):
     return [(states[m], t) for m, t in seq[::-1]]
 
 
-def cycle(cell, m, trig, single=False):
-    """Phases of one cycle: [({pin: level}, output that moves or None)].
+def cycle(cell, m, kind):
+    """Phases of one cycle: [({pin: level}, output that ends the phase moved, or None)].
 
     CLK trigger: the rails of m rise (CLK low), CLK rises (evaluation), CLK falls (precharge,
     rails still high), the rails fall. Rail trigger r: CLK and the other rails of m rise, r
-    rises (evaluation), CLK falls, the rails fall. single=True (pin capacitance) moves one
-    pin per phase: with CLK low the rails rise in reverse order and fall in order; with a rail
-    trigger the other rails rise one by one before r, and r falls first. So in a two-input
-    cell every rail rises and falls both while the other input's rail is low and while it
-    is high."""
+    rises (evaluation), CLK falls, the rails fall."""
     clk, o = CELLS[cell]["clock"], raised(cell, m)
-    rest = [q for q in m if q != trig]
-    if trig in (None, clk):
-        up = [{r: 1 for r in m}] if not single else [{r: 1} for r in reversed(m)]
-        ph = [(e, None) for e in up] + [({clk: 1}, o)]
-        down = list(m)
+    rest = [q for q in m if q != kind]
+    if kind in (None, clk):
+        ph = [({r: 1 for r in m}, None), ({clk: 1}, o)]
     else:
-        up = [{clk: 1, **{q: 1 for q in rest}}] if not single else [{clk: 1}] + [{q: 1} for q in rest]
-        ph = [(e, None) for e in up] + [({trig: 1}, o)]
-        down = [trig] + rest
-    ph.append(({clk: 0}, o))
-    ph += [({r: 0 for r in down}, None)] if not single else [({r: 0}, None) for r in down]
-    return ph
+        ph = [({clk: 1, **{q: 1 for q in rest}}, None), ({kind: 1}, o)]
+    return ph + [({clk: 0}, o), ({r: 0 for r in m}, None)]
+
+
+def cap_cycle(cell, m, kind):
+    """Phases of one cycle of the pin-capacitance walk, one pin per phase:
+    [({pin: level}, output that ends the phase moved or None, output free to rise or None)].
+    The rails of m rise one by one in `order`, before CLK or (clk_first) after it: then the
+    output rises with the rail that completes the DPDN, whichever that is (it is free to
+    rise before the last one); CLK falls; the rails fall one by one in `order`."""
+    clk, o = CELLS[cell]["clock"], raised(cell, m)
+    order, clk_first = kind if kind else (m, False)
+    if not clk_first:
+        ph = [({r: 1}, None, None) for r in order] + [({clk: 1}, o, None)]
+    else:
+        ph = [({clk: 1}, None, None)] + [({r: 1}, None, o) for r in order[:-1]] + [({order[-1]: 1}, o, None)]
+    return ph + [({clk: 0}, o, None)] + [({r: 0}, None, None) for r in order]
 
 
 # ---- one run: the walk at one slew, the loads in turn ---------------------------------------
@@ -234,14 +249,16 @@ class Deck:
         self.phases = []        # dict(t0, length (ps), edges, out, state, prev, trigger, measured)
         self.t = 0
         prev = None
-        for m, trig in walk(cell):
-            for edges, out in cycle(cell, m, trig, single):
-                hold = HOLD_IN if not out else HOLD_PRE if edges.get(clk) == 0 else HOLD_EVAL
+        for m, kind in walk(cell, cap_kinds if single else triggers):
+            phases = cap_cycle(cell, m, kind) if single else [ph + (None,) for ph in cycle(cell, m, kind)]
+            for edges, out, free in phases:
+                hold = HOLD_IN if not (out or free) else HOLD_PRE if edges.get(clk) == 0 else HOLD_EVAL
                 for pin, level in edges.items():
                     v0 = self.pwl[pin][-1][1]
                     self.pwl[pin] += [(self.t + OFFSET, v0), (self.t + OFFSET + self.rp, level)]
                 self.phases.append(dict(t0=self.t, length=OFFSET + self.rp + hold, edges=edges, out=out,
-                                        state=m, prev=prev, trigger=trig, measured=trig is not None))
+                                        free=free, state=m, prev=prev, trigger=kind,
+                                        measured=kind is not None and not single))
                 self.t += OFFSET + self.rp + hold
             prev = m
 
@@ -362,7 +379,7 @@ def measure(deck, w, load, where):
                 + f" at {a:.3f} ns (load {load} pF)")
         for o in outs:
             v = w[f"v({o.lower()})"]
-            if o != ph["out"] and np.max(v[i:j + 1]) > QUIET * vdd:
+            if o not in (ph["out"], ph["free"]) and np.max(v[i:j + 1]) > QUIET * vdd:
                 raise RuntimeError(f"{what}: {o} rose")
             end = np.interp(b - OFFSET / 1000, t, v) / vdd
             if o == ph["out"] and abs(end - list(ph["edges"].values())[0]) > SETTLED:
@@ -371,7 +388,7 @@ def measure(deck, w, load, where):
             (pin, level), = ph["edges"].items()
             cq = delivered(f"i(v{pin.lower()})", a, b) / vdd * 1e12                 # pF
             caps.setdefault((pin, bool(level)), []).append(cq if level else -cq)
-        if deck.single or not (ph["out"] and ph["measured"]):
+        if not (ph["out"] and ph["measured"]):
             continue
         rise, v = bool(level), w[f"v({ph['out'].lower()})"]
         t_in = a + (OFFSET + deck.rp / 2) / 1000                                     # input at VDD/2
@@ -611,7 +628,7 @@ HEADER_NOTE = """\
   the worst value over the input states giving the arc and the states before.
   internal_power = supply energy of the edge minus C*V^2 on a rising output.
   Pin capacitance: worst charge/VDD at input slew {mid_slew} ns, each rail
-  moving alone, with the other input's rail low and high.
+  moving alone, before and after CLK, with the other inputs' rails low and high.
   Leakage per state: precharge, and each evaluated input state.
 """
 
