@@ -36,7 +36,6 @@ Units: ns, pF, pJ (internal energy), pW (leakage).
 """
 import argparse
 import itertools
-import os
 import re
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -390,6 +389,7 @@ def measure(deck, w, load, where):
             caps.setdefault((pin, bool(level)), []).append(cq if level else -cq)
         if not (ph["out"] and ph["measured"]):
             continue
+        (pin, level), = ph["edges"].items()                                         # one edge, timed
         rise, v = bool(level), w[f"v({ph['out'].lower()})"]
         t_in = a + (OFFSET + deck.rp / 2) / 1000                                     # input at VDD/2
         tc = crossing(t, v, vdd / 2, rise, a)
