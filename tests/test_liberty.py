@@ -1,6 +1,7 @@
 """Liberty views: regenerated from the extracted netlists they match the committed
 files, the comparison catches a damaged figure, and the tables are complete and sane."""
 
+import numpy as np
 import pytest
 
 from qs import paths
@@ -127,3 +128,143 @@ def test_compare_absolute_limit_not_on_loads(corner, cell):
 def test_compare_passes_unchanged_copy(corner, cell):
     src, copy, x, y = one_change(corner, cell, "cell_rise", "values", "max", 1.0)
     assert y == x and liberty.compare(src, copy) == []
+
+# ---- the step resolves the fastest edge ----------------------------------------------------
+def test_step_resolves_fastest_edge(kit, cell):
+    """The lightest point (fastest slew, 1 fF) re-run with every step ten times finer: every
+    arc's delay and transition agree within 2 %."""
+    if not spice.pex_netlist(cell).is_file():
+        pytest.fail(f"{spice.pex_netlist(cell)} missing (run the pex step first)")
+    rows = liberty.step_check(cell, "typ", "pex")
+    bad = [f"{pin}->{out} {'rise' if rise else 'fall'} {q}: {v * 1e3:.2f} ps, {liberty.FINER}x finer {f * 1e3:.2f} ps"
+           for (pin, out, rise), q, v, f in rows if not liberty.agree(v, f)]
+    assert rows and not bad, "\n".join(bad)
+
+
+def test_step_tolerance():
+    """2 % of the finer run's figure (value, finer)."""
+    assert liberty.STEP_REL == 0.02
+    assert liberty.agree(1.019, 1.0) and liberty.agree(0.981, 1.0)
+    assert not liberty.agree(1.021, 1.0) and not liberty.agree(0.979, 1.0)
+
+
+def test_edge_resolution():
+    """A measured edge holds at least EDGE_POINTS steps between its 20 % and 80 % points."""
+    n = liberty.EDGE_POINTS
+    assert n == 3
+    assert liberty.resolved(0.3, 0.3 / n) and liberty.resolved(0.3, 0.3 / (n + 0.1))
+    assert not liberty.resolved(0.3, 0.3 / (n - 0.1))
+
+
+def test_crossing_and_charge():
+    """Crossings come from the cubic through the samples; charge from trapezoids, with a
+    backward-Euler step after each ramp corner."""
+    t = np.linspace(0.0, 1.0, 11)
+    v = t ** 3
+    assert liberty.crossing(t, v, 0.2, True, 0.0) == pytest.approx(0.2 ** (1 / 3), abs=1e-9)
+    assert liberty.crossing(t, 1 - v, 0.8, False, 0.0) == pytest.approx(0.2 ** (1 / 3), abs=1e-9)
+    assert liberty.crossing(t, v, 2.0, True, 0.0) is None
+    i = np.where(t > 0.5, 1.0, 0.0)                 # a current step at the corner t = 0.5
+    q = liberty.charge(t, i, np.array([0.5]))
+    assert q[-1] == pytest.approx(0.5)              # trapezoids alone would give 0.45
+
+
+# ---- what the input sequence covers ---------------------------------------------------------
+def test_walk_covers_previous_states(cell):
+    """After a lead-in cycle every (previous state, state, trigger) occurs as two consecutive
+    cycles, and every trigger is CLK or a rail of the state."""
+    w = liberty.walk(cell)
+    assert w[0][1] is None and all(t is not None for _, t in w[1:])
+    seen = {(p, m, t) for (p, _), (m, t) in zip(w, w[1:])}
+    states = [m for m, _ in liberty.minterms(cell)]
+    need = {(p, m, t) for p in states for m in states for t in liberty.triggers(cell, m)}
+    assert need <= seen, f"missing {sorted(need - seen)[:5]}"
+    assert {(m, t) for _, m, t in seen} <= {(m, t) for _, m, t in need}
+
+
+def test_triggers_follow_the_dpdn(cell):
+    """CLK triggers every state; a rail triggers a state when the DPDN waits for it."""
+    clk = CELLS[cell]["clock"]
+    for m, _ in liberty.minterms(cell):
+        assert liberty.conducts(cell, m)
+        t = liberty.triggers(cell, m)
+        assert t[0] == clk and set(t[1:]) <= set(m) and len(t) > 1
+        for r in m:
+            assert (r in t) == (not liberty.conducts(cell, [q for q in m if q != r]))
+
+
+def test_and2_early_rail():
+    """The AND2 DPDN discharges DN through B_N alone (DN -B_N- n2 -B_N- F): B_N triggers the
+    NAND output whatever A is, and A never times Y_N."""
+    cell = "qs_and2_sabl_1"
+    assert liberty.triggers(cell, ("A", "B_N")) == ["CLK", "B_N"]
+    assert liberty.triggers(cell, ("A_N", "B")) == ["CLK", "A_N", "B"]
+    assert ("A", "Y_N") not in {(p, o) for p, o, _ in liberty.arcs(cell)}
+
+
+def test_cap_walk_orders(cell):
+    """Pin capacitance: every rail moves alone. It rises before CLK and after it, each time
+    both while the other inputs' rails are low and while one of them is high, and it falls
+    (CLK low) both while the others are high and while they are low."""
+    deck = liberty.Deck(cell, "typ", liberty.SLEWS[liberty.MID], single=True)
+    clk = CELLS[cell]["clock"]
+    inputs = CELLS[cell]["inputs"]
+    level = {p: 0 for p in deck.pins}
+    seen = set()
+    for ph in deck.phases:
+        assert len(ph["edges"]) == 1
+        (pin, v), = ph["edges"].items()
+        if pin != clk:
+            others = [r for pair in inputs if pin not in pair for r in pair]
+            seen.add((pin, v, any(level[r] for r in others), level[clk]))
+        level[pin] = v
+    for r in liberty.rails(cell):
+        for clk_level in (0, 1):
+            assert {(r, 1, False, clk_level), (r, 1, True, clk_level)} <= seen, f"{r} rise, CLK {clk_level}"
+        assert {(r, 0, False, 0), (r, 0, True, 0)} <= seen, f"{r} fall"
+
+
+def test_collect_needs_every_previous_state():
+    """A table entry measured after only some of the previous states is an error."""
+    cell = "qs_and2_sabl_1"
+    states = [m for m, _ in liberty.minterms(cell)]
+    inst = {}
+    for pin, o, ms in liberty.arcs(cell):
+        for rise in liberty.directions(cell, pin):
+            inst[(pin, o, rise)] = [dict(delay=1.0, trans=1.0, energy=1.0, prev=p, state=m)
+                                    for m in ms for p in states]
+    caps = {(p, r): [1e-3] for p in liberty.rails(cell) + ["CLK"] for r in (True, False)}
+    full = {si: {k: (inst, caps) for k in range(len(liberty.LOADS))} for si in range(len(liberty.SLEWS))}
+    tables, _ = liberty.collect(cell, full, {0: (inst, caps)})
+    assert tables[("CLK", "Y", True, "delay")][0][0] == 1.0
+    short = {key: lst[1:] for key, lst in inst.items()}          # one (state, previous) pair gone
+    full[2][3] = (short, caps)
+    with pytest.raises(RuntimeError, match="measured after"):
+        liberty.collect(cell, full, {0: (inst, caps)})
+
+
+def test_retry_on_timestep_too_small(monkeypatch, tmp_path):
+    """A load that ngspice ends with "Timestep too small" is run again alone with TMAX * RETRY;
+    any other failure is an error."""
+    cell = "qs_and2_sabl_1"
+    deck = liberty.Deck(cell, "typ", liberty.SLEWS[0])
+    net = spice.cdl_netlist(cell)
+    calls = []
+
+    def fake(text, run_dir, name="deck"):
+        calls.append(float(text.split("tran 1p ")[1].split()[2].rstrip("n")))
+        if len(calls) == 1:
+            (run_dir / "deck.out").write_text(msg)
+            raise RuntimeError("ngspice failed")
+        return "", {}
+
+    monkeypatch.setattr(liberty.spice, "run", fake)
+    msg = "doAnalyses: TRAN:  Timestep too small; time = 7e-09"
+    raws = liberty.simulate(deck, net, [0], 1, tmp_path)
+    assert calls == [liberty.TMAX, pytest.approx(liberty.TMAX * liberty.RETRY)]
+    assert raws == [tmp_path / "load0_retry" / "load0.raw"]
+    calls.clear()
+    msg = "some other error"
+    with pytest.raises(RuntimeError):
+        liberty.simulate(deck, net, [0], 1, tmp_path)
+    assert len(calls) == 1

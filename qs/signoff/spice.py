@@ -67,6 +67,12 @@ def instance(name, cell, path, conn):
     return f"{name} " + " ".join(conn[p] for p in ports) + f" {cell}"
 
 
+def workers(n=None, jobs=None):
+    """Parallel ngspice runs: n, else $QS_WORKERS, else one per core; never more than the jobs."""
+    n = n or int(os.environ.get("QS_WORKERS", 0)) or os.cpu_count()
+    return max(1, min(n, jobs or n))
+
+
 def run(deck, run_dir, name="deck"):
     """Run one batch ngspice job in run_dir; return (stdout, measures dict)."""
     run_dir = Path(run_dir)
@@ -81,7 +87,8 @@ def run(deck, run_dir, name="deck"):
     p = subprocess.run(["ngspice", "-b", sp.name], cwd=run_dir, env=env,
                        capture_output=True, text=True)
     (run_dir / f"{name}.out").write_text(p.stdout + p.stderr)
-    if p.returncode != 0 or "simulation(s) aborted" in p.stdout:
+    # an aborted analysis inside .control is reported on stderr and need not change the exit code
+    if p.returncode != 0 or "simulation(s) aborted" in p.stdout + p.stderr:
         raise RuntimeError(f"ngspice failed in {run_dir}/{name}.out")
     return p.stdout, measures(p.stdout)
 
