@@ -39,6 +39,20 @@ def test_pex(kit, cell):
         f"{cell}: extracted ports {spice.subckt_ports(out, cell)} != pins {pins(cell)}"
 
 
+def test_pex_repeats_exactly(kit, cell):
+    """Two extractions of the same GDS are the same bytes (benches repeat exactly)."""
+    a = pex.extract(pex.gds_path(cell), cell, paths.build("pex_repeat", "a")).read_bytes()
+    b = pex.extract(pex.gds_path(cell), cell, paths.build("pex_repeat", "b")).read_bytes()
+    assert a == b
+
+
+def test_canonical_caps_orders_and_renumbers():
+    text = ".subckt x A B\nX0 A B VSS VSS sg13_lv_nmos w=1u l=0.13u\nC0 B A 1f\nC1 A VSS 2f\n.ends\n"
+    swapped = ".subckt x A B\nX0 A B VSS VSS sg13_lv_nmos w=1u l=0.13u\nC0 A VSS 2f\nC1 B A 1f\n.ends\n"
+    assert pex.canonical_caps(text) == pex.canonical_caps(swapped)
+    assert "C0 B A 1f\nC1 A VSS 2f" in pex.canonical_caps(swapped)
+
+
 def test_pex_kit_inverter_simulates(kit):
     """The flow itself: the kit's inverter (copied under build/ at test time)
     extracts to kit-model devices that ngspice runs, and it inverts."""

@@ -49,8 +49,26 @@ def extract(gds_path, cell, out_dir=None):
     if not re.search(rf"^\.subckt {re.escape(cell)}\b", text, re.M):
         raise RuntimeError(f"{cell} not found in {gds_path} (see {log})")
     target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(order_ports(text, cell))
+    target.write_text(canonical_caps(order_ports(text, cell)))
     return target
+
+
+def canonical_caps(text):
+    """Parasitic capacitors in a fixed order (by the two node names), renumbered.
+
+    Magic writes the same capacitors in a different order from run to run;
+    ngspice's results then differ in the last digits, and a figure that is a
+    small difference of large ones (internal power at heavy loads) by
+    percent. A canonical netlist makes every bench repeat exactly."""
+    lines = text.splitlines()
+    caps = [ln.split() for ln in lines if re.match(r"C\d+\s", ln)]
+    if not caps:
+        return text
+    first = next(i for i, ln in enumerate(lines) if re.match(r"C\d+\s", ln))
+    rest = [ln for ln in lines if not re.match(r"C\d+\s", ln)]
+    caps.sort(key=lambda f: (tuple(sorted(f[1:3])), f[1:3], f[3:]))
+    body = [" ".join([f"C{i}", *f[1:]]) for i, f in enumerate(caps)]
+    return "\n".join(rest[:first] + body + rest[first:]) + "\n"
 
 
 def order_ports(text, cell):

@@ -32,4 +32,4 @@ Netlist: `build/pex/qs_xor2_sabl_1.spice`
 | n1 | 1.630 | 1.384 | 3.014 | n2 | 0.07 | ok |
 | n2 | 1.628 | 1.384 | 3.012 | n1 | 0.07 | ok |
 
-One ngspice run, 27 terminal measurements, 0.6 s.
+One ngspice run, 27 terminal measurements, 0.5 s.
