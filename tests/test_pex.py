@@ -48,9 +48,9 @@ def test_pex_repeats_exactly(kit, cell):
 
 def test_canonical_caps_orders_and_renumbers():
     text = ".subckt x A B\nX0 A B VSS VSS sg13_lv_nmos w=1u l=0.13u\nC0 B A 1f\nC1 A VSS 2f\n.ends\n"
-    swapped = ".subckt x A B\nX0 A B VSS VSS sg13_lv_nmos w=1u l=0.13u\nC0 A VSS 2f\nC1 B A 1f\n.ends\n"
+    swapped = ".subckt x A B\nX0 A B VSS VSS sg13_lv_nmos w=1u l=0.13u\nC0 VSS A 2f\nC1 A B 1f\n.ends\n"
     assert pex.canonical_caps(text) == pex.canonical_caps(swapped)
-    assert "C0 B A 1f\nC1 A VSS 2f" in pex.canonical_caps(swapped)
+    assert "C0 A B 1f\nC1 A VSS 2f" in pex.canonical_caps(swapped)
 
 
 def test_pex_kit_inverter_simulates(kit):

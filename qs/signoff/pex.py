@@ -54,9 +54,11 @@ def extract(gds_path, cell, out_dir=None):
 
 
 def canonical_caps(text):
-    """Parasitic capacitors in a fixed order (by the two node names), renumbered.
+    """Parasitic capacitors in a fixed order (by the two node names), each written
+    with its nodes in name order, renumbered.
 
-    Magic writes the same capacitors in a different order from run to run;
+    Magic writes the same capacitors in a different order, and with their two
+    nodes either way round, from run to run;
     ngspice's results then differ in the last digits, and a figure that is a
     small difference of large ones (internal power at heavy loads) by
     percent. A canonical netlist makes every bench repeat exactly."""
@@ -66,8 +68,8 @@ def canonical_caps(text):
         return text
     first = next(i for i, ln in enumerate(lines) if re.match(r"C\d+\s", ln))
     rest = [ln for ln in lines if not re.match(r"C\d+\s", ln)]
-    caps.sort(key=lambda f: (tuple(sorted(f[1:3])), f[1:3], f[3:]))
-    body = [" ".join([f"C{i}", *f[1:]]) for i, f in enumerate(caps)]
+    caps = sorted((*sorted(f[1:3]), *f[3:]) for f in caps)
+    body = [" ".join([f"C{i}", *f]) for i, f in enumerate(caps)]
     return "\n".join(rest[:first] + body + rest[first:]) + "\n"
 
 
