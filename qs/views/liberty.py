@@ -365,9 +365,12 @@ def measure(deck, w, load, where):
     q = {name: charge(t, w[name], corners) * 1e-9 for name in w if name.startswith("i(")}   # C
 
     def delivered(name, a, b):
-        """Charge a source gives over [a, b] (both ends in quiet stretches: no interpolation)."""
-        ka, kb = (max(int(np.searchsorted(t, x, "right")) - 1, 0) for x in (a, b))
-        return -(q[name][kb] - q[name][ka])
+        """Charge a source gives over [a, b], the running charge read at a and at b (linear
+        between the samples around each). Not at the sample before: samples lie up to TMAX
+        apart there, and a heavy output may still be settling at a phase end (slow corner,
+        0.3 pF: 99.3 % of VDD when the evaluation phase ends), so up to 2.5 fJ would move
+        from the evaluation's energy into the precharge's (found by qs.signoff.arc)."""
+        return -(np.interp(b, t, q[name]) - np.interp(a, t, q[name]))
 
     inst, caps = {}, {}
     for ph in deck.phases:
