@@ -313,3 +313,141 @@ def device_narrowed(cell, edge="top"):
         out = _save(ly, cell, f"device_narrowed_{edge}")
         return out, (g.center().x * ly.dbu, g.center().y * ly.dbu)
     raise RuntimeError(f"{cell}: no gate in the middle of a diffusion chain")
+
+
+# ---- Liberty copies for the independent check (qs.signoff.arc) -------------------------------
+def _block(text, start):
+    """(start, end) of the {...} group whose header begins at `start` (end after its '}')."""
+    i = text.index("{", start)
+    depth = 0
+    for k in range(i, len(text)):
+        if text[k] == "{":
+            depth += 1
+        elif text[k] == "}":
+            depth -= 1
+            if depth == 0:
+                return start, k + 1
+    raise ValueError("unbalanced braces")
+
+
+def _children(text, span, head):
+    """Spans of the groups directly in `span` whose header starts with `head` (e.g. "pin (Y)")."""
+    import re
+    a, b = span
+    i, out = text.index("{", a) + 1, []
+    pat = re.compile(r"\s*([A-Za-z_]+ \([^)]*\))\s*\{")
+    while i < b:
+        m = pat.match(text, i)
+        if m:
+            s = _block(text, m.start(1))
+            if m.group(1).startswith(head):
+                out.append(s)
+            i = s[1]
+        else:
+            nl = text.find("\n", i)
+            i = b if nl < 0 else nl + 1
+    return out
+
+
+def _lib_group(text, cell, pin=None, kind=None, related=None):
+    """Span of cell, of one of its pins, or of the timing / internal_power group of a pin with
+    `related` as related_pin."""
+    (span,) = [s for s in _children(text, _block(text, text.index("library (")), f"cell ({cell})")]
+    if pin is None:
+        return span
+    (span,) = _children(text, span, f"pin ({pin})")
+    if kind is None:
+        return span
+    for s in _children(text, span, f"{kind} ()"):
+        if f'related_pin : "{related}";' in text[s[0]:s[1]]:
+            return s
+    raise ValueError(f"{cell}: no {kind} group {related} -> {pin}")
+
+
+def _table_values(text, group, table):
+    """(start, end) of the values ( ... ) body of `table` (e.g. cell_rise) inside `group`."""
+    (span,) = [s for s in _children(text, group, f"{table} (")]
+    v = text.index("values (", span[0])
+    return v + len("values ("), text.index(");", v)
+
+
+def _write_copy(text, lib_path, cell, tag):
+    out = paths.build("damage", cell) / f"{tag}_{Path(lib_path).name}"
+    out.write_text(text)
+    return out
+
+
+def liberty_tables_swapped(lib_path, cell, out, related, a="cell_rise", b="cell_fall", kind="timing"):
+    """A copy of a Liberty file with the values of tables `a` and `b` of one arc exchanged."""
+    text = Path(lib_path).read_text()
+    g = _lib_group(text, cell, out, kind, related)
+    (a0, a1), (b0, b1) = _table_values(text, g, a), _table_values(text, g, b)
+    va, vb = text[a0:a1], text[b0:b1]
+    if va == vb:
+        raise ValueError("the two tables are equal: swapping them changes nothing")
+    if a0 < b0:
+        text = text[:a0] + vb + text[a1:b0] + va + text[b1:]
+    else:
+        text = text[:b0] + va + text[b1:a0] + vb + text[a1:]
+    return _write_copy(text, lib_path, cell, f"{a}_{b}_swapped_{related}_{out}")
+
+
+def liberty_sense_flipped(lib_path, cell, out, related):
+    """A copy with the timing_sense of one arc flipped (positive_unate <-> negative_unate)."""
+    text = Path(lib_path).read_text()
+    g0, g1 = _lib_group(text, cell, out, "timing", related)
+    body = text[g0:g1]
+    flip = {"positive_unate": "negative_unate", "negative_unate": "positive_unate"}
+    old = next(s for s in flip if f"timing_sense : {s};" in body)
+    body = body.replace(f"timing_sense : {old};", f"timing_sense : {flip[old]};")
+    return _write_copy(text[:g0] + body + text[g1:], lib_path, cell, f"sense_flipped_{related}_{out}")
+
+
+def liberty_table_set(lib_path, cell, out, related, table, rows, kind="timing", tag=None):
+    """A copy with the values of one table replaced by `rows` (lists of floats)."""
+    text = Path(lib_path).read_text()
+    g = _lib_group(text, cell, out, kind, related)
+    v0, v1 = _table_values(text, g, table)
+    ind = " " * 10
+    body = " \\\n" + ", \\\n".join(f'{ind}"' + ", ".join(f"{x:.9g}" for x in r) + '"' for r in rows) + " \\\n" + ind
+    return _write_copy(text[:v0] + body + text[v1:], lib_path, cell, tag or f"{table}_set_{related}_{out}")
+
+
+def liberty_entry_set(lib_path, cell, out, related, table, i, j, value, kind="timing"):
+    """A copy with entry [i][j] (slew index, load index) of one table set to `value`."""
+    from qs.views import liberty
+    lib = liberty.read(lib_path)
+    g = lib.find("cell", cell)[0].find("pin", out)[0]
+    grp = next(t for t in g.find(kind) if t.attr("related_pin") == related)
+    rows = liberty.values(grp.find(table)[0])
+    rows[i][j] = value
+    return liberty_table_set(lib_path, cell, out, related, table, rows, kind,
+                             tag=f"{table}_{related}_{out}_{i}{j}_{value:.6g}")
+
+
+def liberty_pin_attr_scaled(lib_path, cell, pin, factor, attrs=("capacitance", "rise_capacitance",
+                                                                "fall_capacitance")):
+    """A copy with the attributes `attrs` of one pin multiplied by `factor`."""
+    import re
+    text = Path(lib_path).read_text()
+    p0, p1 = _lib_group(text, cell, pin)
+    body = text[p0:p1]
+    for a in attrs:
+        m = re.search(rf"(\n\s*{a} : )([-+\d.eE]+);", body)
+        body = body[:m.start(2)] + f"{float(m.group(2)) * factor:.9g}" + body[m.end(2):]
+    return _write_copy(text[:p0] + body + text[p1:], lib_path, cell, f"{pin}_{'_'.join(attrs)}_x{factor:g}")
+
+
+def liberty_leakage_scaled(lib_path, cell, when, factor):
+    """A copy with the leakage_power value of one `when` state multiplied by `factor`."""
+    import re
+    text = Path(lib_path).read_text()
+    c = _lib_group(text, cell)
+    for s0, s1 in _children(text, c, "leakage_power ()"):
+        body = text[s0:s1]
+        if f'when : "{when}";' in body:
+            m = re.search(r"(value : )([-+\d.eE]+);", body)
+            body = body[:m.start(2)] + f"{float(m.group(2)) * factor:.9g}" + body[m.end(2):]
+            return _write_copy(text[:s0] + body + text[s1:], lib_path, cell,
+                               f"leak_{when.replace('&', '.').replace('!', 'n')}_x{factor:g}")
+    raise ValueError(f"{cell}: no leakage_power when {when}")

@@ -109,6 +109,20 @@ at the top of `qs/views/liberty.py`. `verilog/` models take their `specify`
 delays from the typical file. Parallel ngspice runs: `QS_WORKERS` (default:
 one per core).
 
+Every entry type of both files is measured again by an independent bench
+(`python3 -m qs.signoff.arc`, its own decks and measurements; the test step
+`arc`): cell_rise / cell_fall, rise / fall transitions, internal rise / fall
+energy, timing_sense and the set of arcs (found by simulation: a rail times an
+output only where the output waits for it), every input pin's rise / fall
+capacitance and every `when` leakage state, at the fastest slew and lightest
+load, the middle and the slowest slew and heaviest load. Worst over previous
+states and states by an explicit loop (one instance of the cell per previous
+state, state and trigger), PULSE sources, `meas` crossings, an in-circuit
+charge meter for energies, DC operating points for leakage. Agreement: 5 % or
+2 ps (delays, transitions), 5 % or 0.5 fJ (internal energy; why 0.5 fJ: the
+bench's docstring), 10 % (capacitance, leakage); margins in reports/arc.md.
+About 2.5 min on two cores (at most four ngspice processes).
+
 ## How a cell is made
 
 rules -> cells -> views -> sign-off -> reports:
