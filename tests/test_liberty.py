@@ -268,3 +268,11 @@ def test_retry_on_timestep_too_small(monkeypatch, tmp_path):
     with pytest.raises(RuntimeError):
         liberty.simulate(deck, net, [0], 1, tmp_path)
     assert len(calls) == 1
+
+
+def test_settle_and_quiet_limits():
+    """Phase ends within 1 % of the rail (its energy is the phase's); a quiet output below 30 %."""
+    assert liberty.settled(0.9901, 1) and liberty.settled(0.0099, 0)
+    assert not liberty.settled(0.9899, 1) and not liberty.settled(0.0101, 0)
+    assert not liberty.settled(1.0101, 1) and not liberty.settled(-0.0101, 0)
+    assert liberty.quiet(0.299) and not liberty.quiet(0.301)

@@ -142,7 +142,7 @@ from qs.views import liberty
 # ---- conditions: the characteriser's, written again (tests compare) --------------------------
 OFFSET = 0.2          # ns from phase start to ramp start
 HOLD_IN = 1.0         # ns after the ramp of a phase that moves no output
-HOLD_EVAL = 6.0       # ns after an evaluating ramp
+HOLD_EVAL = 12.0       # ns after an evaluating ramp
 HOLD_PRE = 12.0       # ns after the precharge ramp
 LO, HI = 0.2, 0.8     # slew thresholds
 QUIET = 0.3           # an output that must not move stays below 30 % of VDD

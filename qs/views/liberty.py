@@ -54,7 +54,7 @@ LO, HI = 0.2, 0.8                                   # slew thresholds (fractions
 # Timing of a run, in integer picoseconds so that every ramp corner is exact.
 OFFSET = 200         # ps from phase start to ramp start
 HOLD_IN = 1000       # ps after the ramp of a phase that moves no output (the rails wait this long for CLK)
-HOLD_EVAL = 6000     # ps after an evaluation ramp: the slowest output (slow corner, 0.3 pF) settles
+HOLD_EVAL = 12000    # ps after an evaluation ramp: the slowest output (slow corner, 0.3 pF) settles within 1 %
 HOLD_PRE = 12000     # ps after a precharge ramp, rails still high (a longer precharge slows the next evaluation)
 # Transient step. TMAX bounds the step only in quiet stretches; on every edge ngspice's
 # truncation-error control refines it (TRTOL per load index, far below ngspice's 7: heavier
@@ -77,8 +77,18 @@ RETRY = 0.5
 FINER, STEP_REL = 10, 0.02
 # OMP_NUM_THREADS alone leaves ngspice two threads, which thrash when runs share cores.
 ONE_THREAD = "set num_threads=1\n"
-SETTLED = 0.05       # an output must end each phase within 5 % of its rail
+SETTLED = 0.01       # an output must end each phase within 1 % of its rail (its energy is the phase's)
 QUIET = 0.3          # an output that must not rise stays below 30 % of VDD
+
+
+def settled(end, level):
+    """An output ends its phase within SETTLED of its rail (fractions of VDD)."""
+    return abs(end - level) <= SETTLED
+
+
+def quiet(peak):
+    """An output that must not rise peaks below QUIET (fraction of VDD)."""
+    return peak < QUIET
 TIME_GROUPS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
@@ -381,11 +391,11 @@ def measure(deck, w, load, where):
                 + f" at {a:.3f} ns (load {load} pF)")
         for o in outs:
             v = w[f"v({o.lower()})"]
-            if o not in (ph["out"], ph["free"]) and np.max(v[i:j + 1]) > QUIET * vdd:
+            if o not in (ph["out"], ph["free"]) and not quiet(np.max(v[i:j + 1]) / vdd):
                 raise RuntimeError(f"{what}: {o} rose")
             end = np.interp(b - OFFSET / 1000, t, v) / vdd
-            if o == ph["out"] and abs(end - list(ph["edges"].values())[0]) > SETTLED:
-                raise RuntimeError(f"{what}: {o} ended at {end:.2f} VDD")
+            if o == ph["out"] and not settled(end, list(ph["edges"].values())[0]):
+                raise RuntimeError(f"{what}: {o} ended at {end:.4f} VDD")
         if len(ph["edges"]) == 1:
             (pin, level), = ph["edges"].items()
             cq = delivered(f"i(v{pin.lower()})", a, b) / vdd * 1e12                 # pF
@@ -507,7 +517,7 @@ def leakage(cell, corner, netlist, run_root):
     run_dir = Path(run_root) / f"{cell}_{corner}_leak"
     _, meas = spice.run(deck, run_dir)
     for n, level in checks:
-        if abs(meas[f"lv_{n}"] - level) > SETTLED * vdd:
+        if not settled(meas[f"lv_{n}"] / vdd, level / vdd):
             raise RuntimeError(f"{run_dir}: {n} = {meas[f'lv_{n}']:.3f} V, expected {level}")
     res = {}
     for i, (m, out) in enumerate(states):
