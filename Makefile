@@ -6,7 +6,7 @@ PYTEST  ?= $(PY) -m pytest
 export PYTHONPATH := $(CURDIR)
 export OMP_NUM_THREADS := 1
 
-.PHONY: setup gds pex balance lef lib verilog views signoff test clean
+.PHONY: setup gds pex balance lef lib verilog views reports signoff test clean
 
 setup:
 	$(PY) -m pip install --quiet -r requirements.txt
@@ -33,10 +33,16 @@ verilog: lib
 # rewrite the committed views (lef/, lib/, verilog/) from the layout
 views: lef lib verilog
 
-# README's cell table from the memory-effect bench, then every check
-signoff: setup views
+# independent re-measurements -> reports/refigure.md (figures) and reports/arc.md (Liberty)
+reports: balance
 	$(PYTEST) -q tests/test_memory.py
 	$(PY) -m qs.report
+	$(PY) -m qs.signoff.refigure
+	$(PY) -m qs.signoff.arc
+
+# every view and report rewritten from the layout (README's cell table from the
+# memory-effect bench), then every check
+signoff: setup views reports
 	$(PYTEST) -q tests
 
 test: setup pex
