@@ -272,13 +272,6 @@ def test_leakage_halved_caught(kit, corner, cell):
 
 
 # ---- no kit: conditions, logic and decks ----------------------------------------------------
-def test_conditions_are_the_characterisers():
-    """The phase lengths and thresholds written in arc.py are the ones the .lib was made with."""
-    assert (arc.OFFSET, arc.HOLD_IN, arc.HOLD_EVAL, arc.HOLD_PRE) == \
-        tuple(x / 1000 for x in (liberty.OFFSET, liberty.HOLD_IN, liberty.HOLD_EVAL, liberty.HOLD_PRE))
-    assert (arc.LO, arc.HI) == (liberty.LO, liberty.HI)
-
-
 def test_states_from_fn(cell):
     st = arc.states(cell)
     c = CELLS[cell]

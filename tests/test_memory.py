@@ -70,7 +70,7 @@ def test_settle(kit, cell, corner):
 def test_memory_effect_plain(kit, cell, corner):
     """The unprotected form must show the effect the switched forms remove."""
     if CELLS[cell]["form"] != "plain":
-        pytest.skip("not the plain form")
+        pytest.fail(f"{cell}: no memory-effect limit for form {CELLS[cell]['form']!r} yet")
     res = result(cell, corner)
     assert not res["missing_inner"], f"inner nodes {res['missing_inner']} not in {res['netlist']}"
     assert memory.memory_ok(res["memory_effect_mV"]), res["memory_spread_V"]

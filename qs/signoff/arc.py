@@ -139,16 +139,18 @@ from qs.cells import CELLS, NAMES
 from qs.signoff import spice
 from qs.views import liberty
 
-# ---- conditions: the characteriser's, written again (tests compare) --------------------------
-OFFSET = 0.2          # ns from phase start to ramp start
-HOLD_IN = 1.0         # ns after the ramp of a phase that moves no output
-HOLD_EVAL = 12.0       # ns after an evaluating ramp
-HOLD_PRE = 12.0       # ns after the precharge ramp
-LO, HI = 0.2, 0.8     # slew thresholds
-QUIET = 0.3           # an output that must not move stays below 30 % of VDD
-SETTLED = 0.05        # an output that moved ends within 5 % of its rail
+# ---- conditions: the characteriser's own (the .lib header states them); only the code
+# path (decks, sources, measurements) is this bench's
+OFFSET = liberty.OFFSET / 1000          # ns from phase start to ramp start
+HOLD_IN = liberty.HOLD_IN / 1000        # ns after the ramp of a phase that moves no output
+HOLD_EVAL = liberty.HOLD_EVAL / 1000    # ns after an evaluating ramp
+HOLD_PRE = liberty.HOLD_PRE / 1000      # ns after the precharge ramp
+LO, HI = liberty.LO, liberty.HI         # slew thresholds
+QUIET = liberty.QUIET                   # an output that must not move stays below this (of VDD)
 
 # ---- this bench's own choices --------------------------------------------------------------------
+SETTLED = 0.05        # (of VDD) an output below this has not moved; one that moved ends this close
+                      # to its rail (arc detection and a sanity check, not the .lib's phase limit)
 # Solver per run kind: (integration method, reltol); chgtol 1e-18 everywhere. See STEP_NOTE.
 SOLVERS = {"light": ("trap", 3e-4), "middle": ("trap", 1e-3), "heavy": ("trap", 1e-3), "caps": ("gear", 1e-2)}
 TMAX = 0.5                        # ns, step limit in quiet stretches
