@@ -33,9 +33,11 @@ verilog: lib
 # rewrite the committed views (lef/, lib/, verilog/) from the layout
 views: lef lib verilog
 
-# independent re-measurements -> reports/refigure.md (figures) and reports/arc.md (Liberty)
+# independent re-measurements -> reports/refigure.md (figures) and reports/arc.md (Liberty);
+# the switch-size sweep -> reports/switch_sweep.md
 reports: balance
 	$(PYTEST) -q tests/test_memory.py
+	$(PY) -m qs.signoff.sweep
 	$(PY) -m qs.report
 	$(PY) -m qs.signoff.refigure
 	$(PY) -m qs.signoff.arc

@@ -96,13 +96,13 @@ def snap_grid(v):
     return round(round(v / g) * g, 3)
 
 
-def diff_contacts(cv, x, y_lo, y_hi):
+def diff_contacts(cv, x, y_lo, y_hi, bounds=None):
     """Contacts on a diffusion column and the Metal1 stub over them; returns the stub (y0, y1)."""
     ys = contact_column(y_lo, y_hi)
     for y in ys:
         cont(cv, x, y)
     h = R["Cnt_a"] / 2
-    return m1_column(cv, x, ys[0] - h - R["M1_c1"], ys[-1] + h + R["M1_c1"])
+    return m1_column(cv, x, ys[0] - h - R["M1_c1"], ys[-1] + h + R["M1_c1"], bounds)
 
 
 def poly_contact(cv, x, y):
@@ -136,7 +136,7 @@ def gate_pad_offset():
     return R["Cnt_e"] + R["Cnt_a"] / 2
 
 
-def mos_chain(cv, items, xs, widths, edge, p_type, pads):
+def mos_chain(cv, items, xs, widths, edge, p_type, pads, bounds=None):
     """Draw one diffusion-shared chain of MOS devices.
 
     items : alternating ('d', net) and ('g', device) entries, starting and
@@ -144,6 +144,7 @@ def mos_chain(cv, items, xs, widths, edge, p_type, pads):
     widths: device -> W (um).  edge: the Activ edge all devices align to;
             devices grow up from it (p_type False) or down from it (True).
     pads  : device -> y centre of its gate contact (above or below the row).
+    bounds: (y_min, y_max) a diffusion's Metal1 stub stays within (m1_column).
     Returns terminals: list of (net or device, kind, x, y0, y1) Metal1 shapes.
     """
     sgn = -1 if p_type else 1
@@ -172,21 +173,33 @@ def mos_chain(cv, items, xs, widths, edge, p_type, pads):
             ws = [dev_w[j] for j in (i - 1, i + 1) if j in dev_w]
             w = min(ws)
             lo, hi = sorted((edge, edge + sgn * w))
-            y0, y1 = diff_contacts(cv, x, lo, hi)
+            y0, y1 = diff_contacts(cv, x, lo, hi, bounds)
             terms.append((what, "diff", x, y0, y1))
     return terms
 
 
-def psd_cover(cv, x0, x1, y0, y1):
-    """pSD over a row of PMOS whose Activ spans [x0, x1] x [y0, y1] (pSD.c, pSD.i)."""
-    cv.box("pSD.drawing", x0 - R["pSD_c"], y0 - R["pSD_i"], x1 + R["pSD_c"], y1 + R["pSD_i"])
+def psd_cover(cv, x0, x1, y0, y1, cell_x=None):
+    """pSD over a row of PMOS whose Activ spans [x0, x1] x [y0, y1] (pSD.c, pSD.i).
+    cell_x: the cell's (left, right) edges; pSD ending nearer an edge than pSD.b is
+    drawn to it (or past it, where pSD.c asks for more), so it merges with an abutting cell's instead of leaving a gap below
+    pSD.b (a cell whose pSD stops farther in keeps pSD.b to it)."""
+    a, b = x0 - R["pSD_c"], x1 + R["pSD_c"]
+    if cell_x is not None:
+        a = min(a, cell_x[0]) if a - cell_x[0] < R["pSD_b"] else a
+        b = max(b, cell_x[1]) if cell_x[1] - b < R["pSD_b"] else b
+    cv.box("pSD.drawing", a, y0 - R["pSD_i"], b, y1 + R["pSD_i"])
 
 
-def m1_column(cv, x, y0, y1):
-    """A Metal1 stub on a column, lengthened evenly to the minimum Metal1 area (M1.d)."""
+def m1_column(cv, x, y0, y1, bounds=None):
+    """A Metal1 stub on a column, lengthened evenly to the minimum Metal1 area (M1.d);
+    where that would pass one of `bounds` (y_min, y_max), the rest goes the other way."""
     w = R["M1_a"]
     grow = max(0.0, snap_up((R["M1_d"] / w - (y1 - y0)) / 2))
     y0, y1 = round(y0 - grow, 3), round(y1 + grow, 3)
+    if bounds and y1 > bounds[1]:
+        y0, y1 = round(y0 - (y1 - bounds[1]), 3), bounds[1]
+    if bounds and y0 < bounds[0]:
+        y0, y1 = bounds[0], round(y1 + (bounds[0] - y0), 3)
     cv.box("Metal1.drawing", x - w / 2, y0, x + w / 2, y1)
     return y0, y1
 

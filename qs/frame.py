@@ -11,7 +11,9 @@ TAP_HALF = draw.diff_half()     # tap Activ half height around its contact row
 N_EDGE = TAP_HALF + R["pSD_c1"] + R["pSD_j"]
 # P devices grow down from here: ntap, pSD.d1 to it, then pSD.i around the PFET gate.
 P_EDGE = SLICE_H - TAP_HALF - R["pSD_d1"] - R["pSD_i"]
-ROUTE_TRACKS = range(1, TRACKS - 1)   # tracks 0 and 17 lie under the rails
+ROUTE_TRACKS = range(1, TRACKS - 1)
+# Metal1 stubs of diffusions that are not supplies keep M1.b to the rails.
+STUB_BOUNDS = (RAIL_HALF + R["M1_b"], SLICE_H - RAIL_HALF - R["M1_b"])   # tracks 0 and 17 lie under the rails
 
 
 def pad_track(edge, up):

@@ -27,6 +27,7 @@ RULES = {
     "Gat_e": 0.09,  # min area (um2)
     # pSD
     "pSD_a": 0.31,  # min width
+    "pSD_b": 0.31,  # min space
     "pSD_c": 0.18,  # enclosure of P+Activ in NWell
     "pSD_c1": 0.03,  # enclosure of P+Activ in PWell (substrate tie)
     "pSD_d": 0.18,  # space to N+Activ in PWell

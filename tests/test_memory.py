@@ -67,13 +67,37 @@ def test_settle(kit, cell, corner):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_memory_effect_plain(kit, cell, corner):
-    """The unprotected form must show the effect the switched forms remove."""
-    if CELLS[cell]["form"] != "plain":
-        pytest.fail(f"{cell}: no memory-effect limit for form {CELLS[cell]['form']!r} yet")
+def test_memory_effect(kit, cell, corner):
+    """The plain form must show the effect (hard: >= 50 mV, else the bench proves nothing);
+    a switched form must remove it (goal: <= 5 mV, a miss is an UNMET.md row)."""
+    form = CELLS[cell]["form"]
     res = result(cell, corner)
     assert not res["missing_inner"], f"inner nodes {res['missing_inner']} not in {res['netlist']}"
-    assert memory.memory_ok(res["memory_effect_mV"]), res["memory_spread_V"]
+    mv = res["memory_effect_mV"]
+    if form == "plain":
+        assert memory.memory_ok(mv), res["memory_spread_V"]
+    elif form in ("sw1", "sw2"):
+        bad = unmet.goal(f"memory effect <= 5 mV: {cell} {corner}", mv, memory.switched_memory_ok(mv))
+        assert bad is None, bad
+    else:
+        pytest.fail(f"{cell}: no memory-effect limit for form {form!r}")
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_switched_beats_plain(kit, cell, corner):
+    """Goals of a switched form at the same corner: NED and NSD strictly below its plain
+    gate's; the dual switch also NED <= 0.2 %."""
+    d = CELLS[cell]
+    if d["form"] == "plain":
+        return
+    res, base = result(cell, corner), result(d["plain"], corner)
+    bad = [unmet.goal(f"NED below the plain form: {cell} {corner}", res["ned"] * 100,
+                      memory.below_plain(res["ned"], base["ned"])),
+           unmet.goal(f"NSD below the plain form: {cell} {corner}", res["nsd"] * 100,
+                      memory.below_plain(res["nsd"], base["nsd"]))]
+    if d["form"] == "sw2":
+        bad.append(unmet.goal(f"NED <= 0.2 %: {cell} {corner}", res["ned"] * 100, memory.sw2_ned_ok(res["ned"])))
+    assert not any(bad), [b for b in bad if b]
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -107,6 +131,17 @@ def test_wddl(kit, gate, corner):
     text = memory.REPORT.read_text()
     summary = text.split("## Summary")[1].split("\n## ")[0]
     assert f"| {gate} | wddl | {corner} |" in summary
+
+
+def test_form_plots(kit, tmp_path):
+    """A plot per plain gate puts its forms side by side (committed as reports/memory_<gate>.png)."""
+    for g in [c for c in CELLS if CELLS[c]["form"] == "plain"]:
+        forms = [g] + [c for c in CELLS if CELLS[c].get("plain") == g]
+        results = [result(c, k) for c in forms for k in CORNERS]
+        png = memory.plot_forms(g, results, tmp_path)
+        assert png is not None and png.stat().st_size > 10000, f"no plot for {g}"
+        assert (paths.REPORTS / f"memory_{g}.png").is_file(), f"reports/memory_{g}.png not committed"
+        assert memory.plot_forms(g, results[:-1], tmp_path / "x") is None    # a form missing: no plot
 
 
 def test_wddl_has_no_clk(kit):
@@ -143,6 +178,16 @@ def test_ned_threshold():
 def test_memory_effect_threshold():
     assert not memory.memory_ok(49.9)
     assert memory.memory_ok(50.1)
+
+
+def test_switched_thresholds():
+    assert not memory.switched_memory_ok(5.1)
+    assert memory.switched_memory_ok(4.9)
+    assert not memory.sw2_ned_ok(0.00201)
+    assert memory.sw2_ned_ok(0.00199)
+    assert not memory.below_plain(0.0072, 0.0072)        # equal to plain fails
+    assert not memory.below_plain(0.0073, 0.0072)
+    assert memory.below_plain(0.0071, 0.0072)
 
 
 def test_delay_thresholds():

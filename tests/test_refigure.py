@@ -98,6 +98,32 @@ def test_memory_report_agrees(kit, gate, corner):
     assert not rf.failures(rows), f"{memory.REPORT} {gate} {corner}:\n" + _failed(rows)
 
 
+SWITCHED = [c for c in NAMES if memory.desc(c).get("plain")]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("gate", SWITCHED)
+def test_overhead_agrees(kit, gate, corner):
+    """The printed energy overhead of a switched form over its plain gate, from this
+    bench's energies of both: the ratio (1 + overhead) within 2 % (half a printed unit
+    added), so a doubled or halved overhead, or one against the other corner, fails."""
+    summary, _ = rf.documents()
+    fig, slack = summary[gate, corner]
+    assert fig["overhead_pct"] is not None, f"no overhead printed for {gate} {corner}"
+    ours = rf.overhead_pct(measured(gate, corner), measured(memory.desc(gate)["plain"], corner))
+    assert rf.overhead_agrees(ours, fig["overhead_pct"], slack["overhead_pct"]), (ours, fig["overhead_pct"])
+
+
+def test_overhead_tolerance():
+    """Just past the ratio's 2 % on each side, and a factor of 2 either way."""
+    ref = 40.0                                   # printed +40 %: ratio 1.40
+    assert rf.overhead_agrees(ref + 0.0199 * 140, ref)
+    assert not rf.overhead_agrees(ref + 0.0201 * 140, ref)
+    assert rf.overhead_agrees(ref - 0.0199 * 140, ref)
+    assert not rf.overhead_agrees(ref - 0.0201 * 140, ref)
+    assert not rf.overhead_agrees(30.0, 15.0, 0.05) and not rf.overhead_agrees(7.5, 15.0, 0.05)
+
+
 def test_readme_agrees(kit, cell):
     """The README's cell table (typ), as printed."""
     _, readme = rf.documents()
@@ -123,8 +149,9 @@ def _caught(ours, damaged, figure):
 def test_factor_two_caught(kit, gate, corner):
     """Each figure doubled, and halved, in a copy of the stored result. Exempt only: a
     figure within twice its own tolerance (halving it moves it by no more than what the
-    benches agree to): on these gates the delay balance of a balanced XOR, and WDDL's
-    zero CLK energy and absent memory effect; the test names them."""
+    benches agree to): the balance figures of a well-balanced gate (NED, NSD, delay
+    balance and spread near their floors), a memory effect a switch removes (0 mV), and
+    WDDL's zero CLK energy and absent memory effect; the test names them."""
     ours, ref = measured(gate, corner), stored(gate, corner)
     exempt = []
     for key in BASE:
@@ -135,7 +162,12 @@ def test_factor_two_caught(kit, gate, corner):
             bad = copy.deepcopy(ref)
             bad[key] *= factor
             assert _caught(ours, bad, key), f"{key} x{factor} not caught"
-    allowed = {"delay_balance_pct"} | ({"Eclk_mean_fJ", "memory_effect_mV"} if gate in wddl.GATES else set())
+    # exempt only what a well-balanced gate drives towards zero: its balance figures, and the
+    # memory effect where a switch removes it (WDDL: none, and no CLK pin); never an energy
+    # or a delay
+    balance = {"ned", "nsd", "delay_balance_pct", "delay_spread_pct"}
+    removed = {"memory_effect_mV"} if memory.desc(gate)["form"] in ("sw1", "sw2", "wddl") else set()
+    allowed = balance | removed | ({"Eclk_mean_fJ"} if gate in wddl.GATES else set())
     assert set(exempt) <= allowed, exempt
 
 
@@ -290,14 +322,18 @@ def test_printed_slack():
 
 def test_documents_parse():
     """The report's summary row and the README row read back as the figures they print."""
-    text = ("## Summary\n\n| gate | form | corner | memory effect (mV) | NED | NSD | E |  E CLK | Y | Y_N "
-            "| bal | spread | area | settled |\n|---|\n"
-            "| g | plain | typ | 193 | 0.0072 | 0.0024 | 42.15 [42.02..42.33] | 3.50 | 453.2 | 447.3 "
+    text = ("## Summary\n\n| gate | form | corner | memory effect (mV) | NED | NSD | E |  E CLK | overhead "
+            "| Y | Y_N | bal | spread | area | settled |\n|---|\n"
+            "| g | plain | typ | 193 | 0.0072 | 0.0024 | 42.15 [42.02..42.33] | 3.50 | - | 453.2 | 447.3 "
             "| 1.3 | 2.5 | 50.8 | yes (0.00) |\n| w | wddl | slow | n/a | 0.0689 | 0.0181 "
-            "| 18.65 [17.76..19.07] | 0.00 | 307.0 | 256.5 | 16.4 | 23.2 | 18.1 | yes (0.00) |\n\n## g typ\n")
+            "| 18.65 [17.76..19.07] | 0.00 | - | 307.0 | 256.5 | 16.4 | 23.2 | 18.1 | yes (0.00) |\n"
+            "| s | sw2 | typ | 0 | 0.0014 | 0.0006 | 58.23 [58.10..58.31] | 4.97 | +41.6 | 511.3 | 511.4 "
+            "| 0.0 | 3.1 | 72.6 | yes (0.00) |\n\n## g typ\n")
     s = rf.report_summary(text)
     fig, slack = s["g", "typ"]
     assert fig["E_max_fJ"] == 42.33 and fig["delay_YN_ps"] == 447.3 and fig["memory_effect_mV"] == 193
+    assert fig["overhead_pct"] is None and fig["delay_balance_pct"] == 1.3 and fig["delay_spread_pct"] == 2.5
+    assert s["s", "typ"][0]["overhead_pct"] == 41.6 and s["s", "typ"][1]["overhead_pct"] == 0.05
     assert fig["E_max_above_mean_fJ"] == pytest.approx(0.18)
     assert slack["E_mean_fJ"] == 0.005 and slack["ned"] == 0.00005 and slack["memory_effect_mV"] == 0.5
     assert slack["E_max_above_mean_fJ"] == pytest.approx(0.01)

@@ -7,12 +7,12 @@ module qs_and2_sabl_1 (A, A_N, B, B_N, CLK, Y, Y_N);
   assign Y_N = CLK & ((A & B_N) | (A_N & B) | (A_N & B_N));
   specify
     // (rise, fall) = Liberty table values [slew 0.0966 ns, load 0.0234 pF]
-    (CLK => Y) = (0.459, 0.350);  // CLK->Y cell_rise[1][1], CLK->Y cell_fall[1][1]
-    (CLK => Y_N) = (0.457, 0.350);  // CLK->Y_N cell_rise[1][1], CLK->Y_N cell_fall[1][1]
-    (A => Y) = (0.433, 0.350);  // A->Y cell_rise[1][1], CLK->Y cell_fall[1][1]
-    (A_N => Y_N) = (0.421, 0.350);  // A_N->Y_N cell_rise[1][1], CLK->Y_N cell_fall[1][1]
-    (B => Y) = (0.453, 0.350);  // B->Y cell_rise[1][1], CLK->Y cell_fall[1][1]
+    (CLK => Y) = (0.461, 0.351);  // CLK->Y cell_rise[1][1], CLK->Y cell_fall[1][1]
+    (CLK => Y_N) = (0.459, 0.350);  // CLK->Y_N cell_rise[1][1], CLK->Y_N cell_fall[1][1]
+    (A => Y) = (0.434, 0.351);  // A->Y cell_rise[1][1], CLK->Y cell_fall[1][1]
+    (A_N => Y_N) = (0.422, 0.350);  // A_N->Y_N cell_rise[1][1], CLK->Y_N cell_fall[1][1]
+    (B => Y) = (0.453, 0.351);  // B->Y cell_rise[1][1], CLK->Y cell_fall[1][1]
     (B => Y_N) = (0.441, 0.350);  // B->Y_N cell_rise[1][1], CLK->Y_N cell_fall[1][1]
-    (B_N => Y_N) = (0.455, 0.350);  // B_N->Y_N cell_rise[1][1], CLK->Y_N cell_fall[1][1]
+    (B_N => Y_N) = (0.456, 0.350);  // B_N->Y_N cell_rise[1][1], CLK->Y_N cell_fall[1][1]
   endspecify
 endmodule

@@ -7,15 +7,15 @@ module qs_xor2_sabl_1 (A, A_N, B, B_N, CLK, Y, Y_N);
   assign Y_N = CLK & ((A & B) | (A_N & B_N));
   specify
     // (rise, fall) = Liberty table values [slew 0.0966 ns, load 0.0234 pF]
-    (CLK => Y) = (0.470, 0.353);  // CLK->Y cell_rise[1][1], CLK->Y cell_fall[1][1]
-    (CLK => Y_N) = (0.470, 0.353);  // CLK->Y_N cell_rise[1][1], CLK->Y_N cell_fall[1][1]
-    (A => Y) = (0.441, 0.353);  // A->Y cell_rise[1][1], CLK->Y cell_fall[1][1]
-    (A => Y_N) = (0.441, 0.353);  // A->Y_N cell_rise[1][1], CLK->Y_N cell_fall[1][1]
-    (A_N => Y) = (0.432, 0.353);  // A_N->Y cell_rise[1][1], CLK->Y cell_fall[1][1]
-    (A_N => Y_N) = (0.431, 0.353);  // A_N->Y_N cell_rise[1][1], CLK->Y_N cell_fall[1][1]
-    (B => Y) = (0.451, 0.353);  // B->Y cell_rise[1][1], CLK->Y cell_fall[1][1]
-    (B => Y_N) = (0.463, 0.353);  // B->Y_N cell_rise[1][1], CLK->Y_N cell_fall[1][1]
-    (B_N => Y) = (0.463, 0.353);  // B_N->Y cell_rise[1][1], CLK->Y cell_fall[1][1]
-    (B_N => Y_N) = (0.451, 0.353);  // B_N->Y_N cell_rise[1][1], CLK->Y_N cell_fall[1][1]
+    (CLK => Y) = (0.448, 0.346);  // CLK->Y cell_rise[1][1], CLK->Y cell_fall[1][1]
+    (CLK => Y_N) = (0.448, 0.346);  // CLK->Y_N cell_rise[1][1], CLK->Y_N cell_fall[1][1]
+    (A => Y) = (0.420, 0.346);  // A->Y cell_rise[1][1], CLK->Y cell_fall[1][1]
+    (A => Y_N) = (0.420, 0.346);  // A->Y_N cell_rise[1][1], CLK->Y_N cell_fall[1][1]
+    (A_N => Y) = (0.418, 0.346);  // A_N->Y cell_rise[1][1], CLK->Y cell_fall[1][1]
+    (A_N => Y_N) = (0.418, 0.346);  // A_N->Y_N cell_rise[1][1], CLK->Y_N cell_fall[1][1]
+    (B => Y) = (0.438, 0.346);  // B->Y cell_rise[1][1], CLK->Y cell_fall[1][1]
+    (B => Y_N) = (0.441, 0.346);  // B->Y_N cell_rise[1][1], CLK->Y_N cell_fall[1][1]
+    (B_N => Y) = (0.441, 0.346);  // B_N->Y cell_rise[1][1], CLK->Y cell_fall[1][1]
+    (B_N => Y_N) = (0.438, 0.346);  // B_N->Y_N cell_rise[1][1], CLK->Y_N cell_fall[1][1]
   endspecify
 endmodule

@@ -18,6 +18,13 @@ SABL_PAIRS = (("Z", "ZN"), ("D", "DN"), ("Y", "Y_N"))
 #   inner  : the DPDN's second-level nodes (memory effect)
 #   nodes  : internal nodes labelled in the layout
 #   pairs  : complementary nodes that must carry equal capacitance
+#   form   : plain, sw1 (single equalising switch) or sw2 (dual switch)
+#   plain  : (switched forms) the plain gate they add their switches to
+def _switched(plain, form):
+    """A switched form: the plain gate's description with its `form` (sw1, sw2)."""
+    return dict(CELLS[plain], form=form, plain=plain)
+
+
 CELLS = {
     "qs_and2_sabl_1": dict(
         family="sabl", form="plain",
@@ -32,6 +39,10 @@ CELLS = {
         inner=("n1", "n2"), nodes=SABL_NODES, pairs=SABL_PAIRS + (("n1", "n2"),),
     ),
 }
+CELLS["qs_and2_sw1_1"] = _switched("qs_and2_sabl_1", "sw1")
+CELLS["qs_xor2_sw1_1"] = _switched("qs_xor2_sabl_1", "sw1")
+CELLS["qs_and2_sw2_1"] = _switched("qs_and2_sabl_1", "sw2")
+CELLS["qs_xor2_sw2_1"] = _switched("qs_xor2_sabl_1", "sw2")
 
 NAMES = list(CELLS)
 

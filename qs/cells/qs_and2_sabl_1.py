@@ -15,4 +15,8 @@ INPUTS = [
     ("m2", "B_N", 8, 1, 5), ("pin", "B_N", 8, (2,), 1, 3),
 ]
 
-SPEC = sabl.gate("qs_and2_sabl_1", "n2 MN8 D MN3 n1 MN4 F MN7 n2 MN6 DN MN5 n1", INPUTS)
+DPDN = "n2 MN8 D MN3 n1 MN4 F MN7 n2 MN6 DN MN5 n1"
+
+WIRING = INPUTS
+
+SPEC = sabl.gate("qs_and2_sabl_1", DPDN, WIRING)

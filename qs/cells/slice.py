@@ -20,6 +20,9 @@ Wiring elements (net may be '@ROW:h', the net of that terminal):
                                 net on that column (vias, jogs, reaches, and its
                                 terminals in `rows`, default every row)
   ("rail", net, (row, h))       Metal1 from a terminal straight to its supply rail
+  ("shield", net, h, k)         Metal1 on column h from track k (as a via pad would
+                                reach) to the rail of supply `net`: a grounded
+                                column between two signals that must not couple
   ("xclk", net, k)              Metal2 on track k from spine to spine
   ("pin", net, k, hs, h0, h1)   Via2 at (h, k) for each h in hs and a Metal3 pin
                                 on track k from column h0 to column h1
@@ -27,6 +30,7 @@ Wiring elements (net may be '@ROW:h', the net of that terminal):
                                 columns, from track k0 to track k1
 """
 import re
+from pathlib import Path
 
 import klayout.db as db
 
@@ -36,9 +40,10 @@ from qs.rules import RULES as R, SLICE_H, SITE, site_x, track_y
 SUPPLIES = ("VDD", "VSS")
 
 
-def read_cdl(cell):
-    """Devices {name: dict(kind, d, g, s, w)} and port list of a hand-written CDL subckt."""
-    text = (paths.CDL / f"{cell}.cdl").read_text()
+def read_cdl(cell, path=None):
+    """Devices {name: dict(kind, d, g, s, w)} and port list of a hand-written CDL subckt
+    (cdl/<cell>.cdl unless `path` names another, e.g. a sweep variant's)."""
+    text = Path(path or paths.CDL / f"{cell}.cdl").read_text()
     ports, devs = None, {}
     for ln in text.splitlines():
         f = ln.split()
@@ -57,7 +62,7 @@ class SliceCell:
     def __init__(self, spec):
         self.spec = spec
         self.name = spec["name"]
-        self.ports, self.devs = read_cdl(self.name)
+        self.ports, self.devs = read_cdl(self.name, spec.get("cdl"))
         self.hp = draw.half_pitch()
         self.width = round(spec["sites"] * SITE, 3)
         self.axis = round(self.width / 2, 3)
@@ -107,6 +112,7 @@ class SliceCell:
         cv = draw.Canvas(layout, self.name)
         self.cv = cv
         self.terms = {}          # (row, h) -> (net, kind, y0, y1): Metal1 of every terminal
+        self.gates = {}          # device -> (row, h) of its gate
         self.m1 = []             # (net, rect) of every Metal1 shape, for the checks
         p_bottom, p_span = SLICE_H, (1e9, -1e9)
         for row, chain, h0 in self.chains():
@@ -121,8 +127,11 @@ class SliceCell:
                 far = edge + sgn * widths[t]
                 side = min(edge, far) if p else max(edge, far)
                 pads[t] = track_y(frame.pad_track(side, not p))
-            terms = draw.mos_chain(cv, list(zip(["d", "g"] * len(chain), chain)), xs, widths, edge, p, pads)
+            terms = draw.mos_chain(cv, list(zip(["d", "g"] * len(chain), chain)), xs, widths, edge, p, pads,
+                                   frame.STUB_BOUNDS)
             for h, (what, kind, x, y0, y1) in zip(hs, terms):
+                if kind == "gate":
+                    self.gates[what] = (row["name"], h)
                 net = self.devs[what]["g"] if kind == "gate" else what
                 self.terms[(row["name"], h)] = (net, kind, y0, y1)
                 self._m1_note(net, x, y0, y1)
@@ -132,7 +141,7 @@ class SliceCell:
                 p_bottom = min(p_bottom, edge - max(widths.values()))
                 p_span = (min(p_span[0], xs[0]), max(p_span[1], xs[-1]))
         dh = draw.diff_half()
-        draw.psd_cover(cv, p_span[0] - dh, p_span[1] + dh, p_bottom, frame.P_EDGE)
+        draw.psd_cover(cv, p_span[0] - dh, p_span[1] + dh, p_bottom, frame.P_EDGE, (0, self.width))
         frame.draw_frame(cv, self.width, p_bottom)
         self._wire(self.spec["wiring"])
         for n in self.spec.get("labels", []):
@@ -205,6 +214,11 @@ class SliceCell:
                 tnet, _, y0, y1 = self.terms[(row, h)]
                 assert tnet == net in SUPPLIES
                 self._to_rail(net, h, y0, y1)
+            elif kind == "shield":
+                _, _, h, k = el
+                assert net in SUPPLIES, f"a shield is tied to a supply, not {net}"
+                y = track_y(k)
+                self._to_rail(net, h, y - ph, y + ph)
             elif kind == "xclk":
                 _, _, k = el
                 xa, xb = self.spine_xs()
@@ -267,6 +281,8 @@ def mirror(elements, partner):
         elif kind == "rail":
             (row, h), = a
             out.append((kind, p(net), (row, -h)))
+        elif kind == "shield":
+            out.append((kind, p(net), -a[0], a[1]))
         elif kind == "pin":
             k, hs, h0, h1 = a
             out.append((kind, p(net), k, tuple(-h for h in hs), -h1, -h0))

@@ -59,12 +59,13 @@ Conditions (those the .lib header states) and how this bench reproduces them
   rails of its state, rising and falling) and CLK before or after the rails.
   One meter per pin and instance; slew as the .lib header states it, lightest
   load. capacitance = (rise + fall) / 2.
-- Leakage: the DC operating point of one instance per `when` state
-  (precharge: CLK and rails low; each evaluated state: CLK and its rails
-  high), the latched state picked by .nodeset on the outputs and sense nodes;
-  the supply current at t = 0 of the pin-capacitance run, which must be the
-  same (1 %) at the run's end with the outputs still at their rails (a stable
-  state, not the metastable point). cell_leakage_power: mean over the states.
+- Leakage: one instance per `when` state held at DC (precharge: CLK and
+  rails low; each evaluated state: CLK and its rails high), the latched state
+  picked by .ic on the outputs and sense nodes (the operating point is solved
+  with them held, then they are free); the supply current halfway through the
+  pin-capacitance run, which must be the same (1 %) at the run's end with the
+  outputs at their rails at both times (a stable state, not the metastable
+  point). cell_leakage_power: mean over the states.
 
 Tolerances (x: the bench's figure, the reference; y: the .lib's)
 ----------------------------------------------------------------
@@ -491,9 +492,12 @@ def cap_deck(cell, corner, netlist, slew, load, clk_first, solver, leak=False):
             if o is not None:
                 j = c["outputs"].index(o)
                 sn = sense_nodes(cell)
-                lines.append(f".nodeset v({outs[o]})={vdd:g} v({outs[c['outputs'][1 - j]]})=0 "
+                # .ic, not .nodeset: the operating point is solved with these held, so the
+                # run starts in the latch's basin (at slow the sense amplifier's metastable
+                # point was found despite a .nodeset); the current is read once it is free
+                lines.append(f".ic v({outs[o]})={vdd:g} v({outs[c['outputs'][1 - j]]})=0 "
                              f"v(xlk{k}.{sn[j].lower()})=0 v(xlk{k}.{sn[1 - j].lower()})={vdd:g}")
-            for t, n in ((0, "a"), (stop - 0.001, "b")):
+            for t, n in ((stop / 2, "a"), (stop - 0.001, "b")):
                 meas.append(f"meas tran lk{n}{k} FIND i(vlk{k}) AT={t:.6f}n")
                 meas += [f"meas tran lv{n}{k}_{x.lower()} FIND v({outs[x]}) AT={t:.6f}n" for x in c["outputs"]]
             save += [f"i(vlk{k})"] + list(outs.values())
@@ -524,7 +528,7 @@ def cap_records(cell, corner, plan, m):
             errors.append(f"{cell} {corner} leakage {x['when']}: measure failed")
             continue
         if abs(ib - ia) > 0.01 * abs(ia):
-            errors.append(f"{cell} {corner} leakage {x['when']}: {-ia * vdd * 1e12:.2f} pW at DC, "
+            errors.append(f"{cell} {corner} leakage {x['when']}: {-ia * vdd * 1e12:.2f} pW halfway, "
                           f"{-ib * vdd * 1e12:.2f} pW at the end: not a settled state")
         for n in "ab":
             for o in c["outputs"]:

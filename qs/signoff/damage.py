@@ -95,6 +95,46 @@ def node_cut(cell, net="n1"):
     return _save(ly, cell, f"{net}_cut")
 
 
+def devices_deleted(cell, runs, tag):
+    """Delete devices from a copy: for each run (adjacent devices of one chain of the PMOS
+    row R4) its Activ, GatPoly and contacts, gates and the diffusions either side; the
+    wiring stays."""
+    from qs import draw, frame
+    from qs.views.gds import generate
+    _, sc = generate(cell)
+    ly, top = _load(cell)
+    dh = draw.diff_half()
+    for devices in runs:
+        where = [sc.gates[d] for d in devices]
+        if {r for r, _ in where} != {"R4"}:
+            raise ValueError(f"{devices}: only devices of the PMOS row R4 are deleted here")
+        hs = sorted(h for _, h in where)
+        if hs != list(range(hs[0], hs[-1] + 1, 2)):
+            raise ValueError(f"{devices} are not adjacent gates of one chain")
+        # the box spans the run's diffusions; other chains lie an empty column away
+        x0, x1 = sc.x(hs[0] - 1) - dh, sc.x(hs[-1] + 1) + dh
+        y0 = min(sc.terms[w][2] for w in where) - sc.hp     # below the gate contacts' pads
+        y1 = frame.P_EDGE + R["Gat_c"]
+        area = db.Box(*(int(round(v / ly.dbu)) for v in (x0, y0, x1, y1)))
+        for name in ("Activ.drawing", "GatPoly.drawing", "Cont.drawing"):
+            li = _layer(ly, name)
+            for sh in list(top.shapes(li).each()):
+                if area.contains(sh.bbox().p1) and area.contains(sh.bbox().p2):
+                    top.shapes(li).erase(sh)
+    return _save(ly, cell, tag)
+
+
+def switch_deleted(cell, sides="AB"):
+    """The equalising switch deleted from a copy: its fingers MSA* (left end of the PMOS
+    row) and/or MSB* (right end)."""
+    from qs.cells.slice import read_cdl
+    _, devs = read_cdl(cell)
+    runs = [sorted(d for d in devs if d.startswith(f"MS{side}")) for side in sides]
+    if not all(runs):
+        raise ValueError(f"{cell}: no switch fingers MS{sides}*")
+    return devices_deleted(cell, runs, f"switch_{sides}_deleted")
+
+
 def lef_pin_moved(cell, pin="A"):
     """A copy of the committed LEF with the first RECT of one pin moved one site to the right."""
     import re

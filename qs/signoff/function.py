@@ -15,7 +15,8 @@ from qs import paths
 from qs.cells import CELLS
 from qs.signoff import icarus, spice
 
-HALF = 1.0e-9       # each phase (precharge, evaluation) lasts 1 ns: slow corner settles well inside
+HALF = 2.0e-9       # each phase lasts 2 ns: the slowest cell (dual-switch AND/NAND, slow corner,
+                    # CLK->Y 850 ps with the input lag) settles well inside
 PERIOD = 2 * HALF
 # Input rails lag CLK as the outputs of a preceding SABL stage would (its CLK->Y
 # delay): they rise LAG after CLK rises and fall LAG after CLK falls, so at the

@@ -6,7 +6,7 @@ previous value is still on the DPDN gates at the start of precharge and leaves
 a value-dependent charge on the inner nodes; function.CLOAD = 5 fF on each
 output; corners typ and slow. The deck and the drive are the function
 bench's own (function.deck / function.events with half=HALF); the function
-bench keeps its 2 ns period, which the Icarus bench shares.
+bench keeps its 4 ns period, which the Icarus bench shares.
 
 Order of the inputs: one long sequence, not one run per pair. The de Bruijn
 order of the 4 input values (function.de_bruijn, 17 values) holds every
@@ -80,6 +80,8 @@ REPORT = paths.REPORTS / "memory_effect.md"
 # ---- thresholds: the tests call these, and their just-past cases too -------------------
 NED_MAX = 0.01              # NED <= 1 %
 MEMORY_MIN_MV = 50.0        # the plain form must show the effect the switched forms remove
+SWITCHED_MEMORY_MAX_MV = 5.0    # a switched form removes it: at most 5 mV
+SW2_NED_MAX = 0.002         # the dual switch: NED <= 0.2 %
 DELAY_PCT = 5.0             # CLK->Y vs CLK->Y_N, and the spread over the pairs
 SETTLE_PCT = 2.0            # outputs within 2 % of VDD of their rail at the end of a phase
 
@@ -92,6 +94,21 @@ def ned_ok(ned):
 def memory_ok(mv):
     """Memory effect (mV) the plain form must show."""
     return mv >= MEMORY_MIN_MV
+
+
+def switched_memory_ok(mv):
+    """Memory effect (mV) of a switched form: met at or below 5 mV."""
+    return mv <= SWITCHED_MEMORY_MAX_MV
+
+
+def sw2_ned_ok(ned):
+    """NED (fraction) of a dual-switch form: met at or below 0.2 %."""
+    return ned <= SW2_NED_MAX
+
+
+def below_plain(x, x_plain):
+    """A switched form's NED or NSD must be strictly below its plain gate's."""
+    return x < x_plain
 
 
 def within_pct(a, b, pct=DELAY_PCT):
@@ -377,25 +394,42 @@ def _f(x, spec, none="n/a"):
 
 
 def gate_order():
-    """Ours, each followed by its kit WDDL counterpart; then any WDDL gate without one."""
+    """Each plain gate, then its switched forms, then its kit WDDL counterpart; then any
+    gate without a plain gate."""
     order = []
     for c in NAMES:
+        if CELLS[c]["form"] != "plain":
+            continue
         order.append(c)
+        order += [s for s in NAMES if CELLS[s].get("plain") == c]
         order += [g for g in wddl.NAMES if wddl.GATES[g]["counterpart"] == c]
-    return order + [g for g in wddl.NAMES if g not in order]
+    return order + [g for g in NAMES + wddl.NAMES if g not in order]
+
+
+def energy_total(res):
+    """Energy per cycle from VDD plus the CLK pin's (mean over the pairs), fJ."""
+    return res["E_mean_fJ"] + res["Eclk_mean_fJ"]
+
+
+def overhead(res, base):
+    """Energy overhead of a switched form over its plain gate (fraction): VDD + CLK pin."""
+    return energy_total(res) / energy_total(base) - 1
 
 
 def summary_table(results):
     lines = ["| gate | form | corner | memory effect (mV) | NED | NSD | E from VDD, mean [min..max] (fJ) "
-             "| E CLK pin, mean (fJ) | CLK->Y (ps) | CLK->Y_N (ps) | Y vs Y_N (%) | delay spread (%) "
-             "| area (um2) | settled (worst % of VDD) |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             "| E CLK pin, mean (fJ) | E overhead vs plain (%) | CLK->Y (ps) | CLK->Y_N (ps) | Y vs Y_N (%) "
+             "| delay spread (%) | area (um2) | settled (worst % of VDD) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    by = {(r["gate"], r["corner"]): r for r in results}
     for r in results:
         sw = max(r["settle_worst_pct"].values())
+        base = by.get((CELLS.get(r["gate"], {}).get("plain"), r["corner"]))
+        ovh = f"{overhead(r, base) * 100:+.1f}" if base else "-"
         lines.append(
             f"| {r['gate']} | {r['form']} | {r['corner']} | {_f(r['memory_effect_mV'], '.0f')} "
             f"| {r['ned']:.4f} | {r['nsd']:.4f} | {r['E_mean_fJ']:.2f} [{r['E_min_fJ']:.2f}..{r['E_max_fJ']:.2f}] "
-            f"| {r['Eclk_mean_fJ']:.2f} | {_f(r['delay_Y_ps'], '.1f')} | {_f(r['delay_YN_ps'], '.1f')} "
+            f"| {r['Eclk_mean_fJ']:.2f} | {ovh} | {_f(r['delay_Y_ps'], '.1f')} | {_f(r['delay_YN_ps'], '.1f')} "
             f"| {_f(r['delay_balance_pct'], '.1f')} | {_f(r['delay_spread_pct'], '.1f')} "
             f"| {_f(r['area_um2'], '.1f')} | {'yes' if not r['settle_errors'] else 'NO'} ({sw:.2f}) |")
     return lines
@@ -421,6 +455,10 @@ def write_report(res=None, path=REPORT, store=None):
              "Memory effect: for each current input, max-min of Vn over the previous inputs; largest shown. "
              f"Settled: every output within {SETTLE_PCT:g} % of VDD of its rail {fn.SAMPLE * 1e12:.0f} ps "
              "before each phase ends, in every cycle.",
+             "E overhead: (E from VDD + E CLK pin) of a switched form over its plain gate's, same corner. "
+             "Forms: plain SABL; sw1, one switch ties n1 to n2 while CLK is low; sw2, a switch from each of "
+             "n1 and n2 to VDD (shared/refs/000 Figs. 7-11). Plots: reports/memory_<gate>.png, the three "
+             "forms side by side.",
              "WDDL: the kit's pair (qs/signoff/wddl.py), sg13g2_and2_1 / sg13g2_or2_1 extracted with Magic, "
              "inputs precharged to 0, no CLK pin (CLK energy 0), no inner DPDN nodes; "
              "area = sum of the kit cells' LEF areas.", "",
@@ -448,7 +486,49 @@ def write_report(res=None, path=REPORT, store=None):
             if r[kind]:
                 lines += [f"{kind.replace('_', ' ')}:", ""] + [f"- {x}" for x in r[kind][:10]] + [""]
     Path(path).write_text("\n".join(lines))
+    if Path(path) == REPORT:
+        for g in NAMES:
+            if CELLS[g]["form"] == "plain":
+                plot_forms(g, results)
     return Path(path)
+
+
+def plot_forms(plain, results, out_dir=None):
+    """reports/memory_<plain>.png: n1, n2 at the start of evaluation and the energy per
+    cycle (VDD + CLK pin) over the 16 pairs, the plain gate and its switched forms side by
+    side, typ and slow; written only when every form has both corners."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    gates = [plain] + [s for s in NAMES if CELLS[s].get("plain") == plain]
+    by = {(r["gate"], r["corner"]): r for r in results}
+    if not all((g, k) in by for g in gates for k in CORNERS):
+        return None
+    keys = [("Vn1", "n1 at CLK rise (V)"), ("Vn2", "n2 at CLK rise (V)"), (None, "E VDD + CLK (fJ)")]
+    fig, axs = plt.subplots(len(CORNERS), len(keys), figsize=(15, 7), squeeze=False)
+    for i, k in enumerate(CORNERS):
+        for j, (key, title) in enumerate(keys):
+            ax = axs[i][j]
+            rows0 = by[(plain, k)]["rows"]
+            x = np.arange(len(rows0))
+            bw = 0.8 / len(gates)
+            for n, g in enumerate(gates):
+                rs = by[(g, k)]["rows"]
+                y = [r[key] if key else r["E_fJ"] + r["Eclk_fJ"] for r in rs]
+                ax.bar(x + bw * (n - (len(gates) - 1) / 2), y, bw, label=f"{CELLS[g]['form']} ({g})")
+            ax.set_xticks(x, [f"{r['prev']}>{r['cur']}" for r in rows0], rotation=90, fontsize=6)
+            ax.set_title(f"{title}, {k}", fontsize=9)
+            if key is None:
+                lo = min(r["E_fJ"] + r["Eclk_fJ"] for g in gates for r in by[(g, k)]["rows"])
+                ax.set_ylim(lo * 0.95, None)
+    axs[0][0].legend(fontsize=7)
+    fig.suptitle(f"{plain} and its switched forms: inner nodes and energy per (previous > current) pair, "
+                 f"{PERIOD * 1e9:g} ns", fontsize=10)
+    fig.tight_layout()
+    png = Path(out_dir or paths.REPORTS) / f"memory_{plain}.png"
+    fig.savefig(png, dpi=80, metadata={"Software": None})
+    plt.close(fig)
+    return png
 
 
 def _rel(p):

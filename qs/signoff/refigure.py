@@ -563,24 +563,40 @@ def _with_shape(fig, slack, e_half):
     slack["E_min_below_mean_fJ"] = e_half[0] + e_half[1]
 
 
+def overhead_pct(res, base):
+    """Energy overhead (%) of a switched form over its plain gate from this bench's results:
+    (E from VDD + E CLK pin), means over the pairs."""
+    return ((res["E_mean_fJ"] + res["Eclk_mean_fJ"]) / (base["E_mean_fJ"] + base["Eclk_mean_fJ"]) - 1) * 100
+
+
+def overhead_agrees(ours_pct, ref_pct, slack_pct=0.0):
+    """The energy ratios 1 + overhead agree within REL of the reference's (plus the
+    printed half unit)."""
+    return abs(ours_pct - ref_pct) <= REL * (100 + ref_pct) + slack_pct
+
+
 def report_summary(text):
-    """{(gate, corner): (figures, slack)} from the memory report's summary table."""
+    """{(gate, corner): (figures, slack)} from the memory report's summary table; the
+    printed energy overhead of a switched form (%, None for others) is in figures under
+    "overhead_pct" (not one of FIGURES: test_refigure compares it on its own)."""
     out = {}
     summary = text.split("## Summary", 1)[1].split("\n## ", 1)[0]
     for ln in summary.splitlines():
         c = [x.strip() for x in ln.strip().strip("|").split("|")]
-        if len(c) < 12 or c[0] in ("gate", "") or c[0].startswith("---"):
+        if len(c) < 13 or c[0] in ("gate", "") or c[0].startswith("---"):
             continue
         (em, hm), (lo, hl), (hi, hh) = _energy(c[6])
         fig = dict(memory_effect_mV=_num(c[3]), ned=_num(c[4]), nsd=_num(c[5]),
                    E_mean_fJ=em, E_min_fJ=lo, E_max_fJ=hi, Eclk_mean_fJ=_num(c[7]),
-                   delay_Y_ps=_num(c[8]), delay_YN_ps=_num(c[9]),
-                   delay_balance_pct=_num(c[10]), delay_spread_pct=_num(c[11]))
+                   delay_Y_ps=_num(c[9]), delay_YN_ps=_num(c[10]),
+                   delay_balance_pct=_num(c[11]), delay_spread_pct=_num(c[12]))
         slack = dict(memory_effect_mV=_half(c[3]), ned=_half(c[4]), nsd=_half(c[5]),
                      E_mean_fJ=hm, E_min_fJ=hl, E_max_fJ=hh, Eclk_mean_fJ=_half(c[7]),
-                     delay_Y_ps=_half(c[8]), delay_YN_ps=_half(c[9]),
-                     delay_balance_pct=_half(c[10]), delay_spread_pct=_half(c[11]))
+                     delay_Y_ps=_half(c[9]), delay_YN_ps=_half(c[10]),
+                     delay_balance_pct=_half(c[11]), delay_spread_pct=_half(c[12]))
         _with_shape(fig, slack, (hm, hl, hh))
+        fig["overhead_pct"] = None if c[8] == "-" else float(c[8])
+        slack["overhead_pct"] = None if c[8] == "-" else _half(c[8])
         out[c[0], c[2]] = (fig, slack)
     return out
 

@@ -396,7 +396,9 @@ def measure(deck, w, load, where):
             end = np.interp(b - OFFSET / 1000, t, v) / vdd
             if o == ph["out"] and not settled(end, list(ph["edges"].values())[0]):
                 raise RuntimeError(f"{what}: {o} ended at {end:.4f} VDD")
-        if len(ph["edges"]) == 1:
+        if len(ph["edges"]) == 1 and ph["trigger"] is not None:
+            # not in the lead-in cycle: it starts from the DC point, a state no cycle
+            # leaves (the single switch's inner nodes then took 23 % more CLK charge)
             (pin, level), = ph["edges"].items()
             cq = delivered(f"i(v{pin.lower()})", a, b) / vdd * 1e12                 # pF
             caps.setdefault((pin, bool(level)), []).append(cq if level else -cq)

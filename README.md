@@ -25,9 +25,19 @@ package the mission names is served here; no substitute was needed.
 <!-- cell-table -->
 | cell | form | W x H (um) | area (um2) | E/cycle from VDD, mean [min..max] (fJ) | E CLK pin (fJ) | NED | NSD | memory effect (mV) | CLK->Y / CLK->Y_N (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| qs_and2_sabl_1 | plain | 6.72 x 7.56 | 50.8 | 42.1 [42.0..42.3] | 3.50 | 0.0072 | 0.0024 | 193 | 453 / 447 |
-| qs_xor2_sabl_1 | plain | 6.72 x 7.56 | 50.8 | 43.7 [43.5..43.9] | 3.17 | 0.0080 | 0.0036 | 119 | 455 / 455 |
+| qs_and2_sabl_1 | plain | 6.72 x 7.56 | 50.8 | 42.2 [42.1..42.4] | 3.49 | 0.0064 | 0.0022 | 203 | 452 / 448 |
+| qs_xor2_sabl_1 | plain | 6.72 x 7.56 | 50.8 | 41.7 [41.6..41.7] | 2.96 | 0.0028 | 0.0008 | 138 | 442 / 442 |
+| qs_and2_sw1_1 | sw1 | 19.68 x 7.56 | 148.8 | 54.1 [53.8..54.5] | 8.39 | 0.0132 | 0.0030 | 55 | 495 / 492 |
+| qs_xor2_sw1_1 | sw1 | 11.04 x 7.56 | 83.5 | 47.3 [47.2..47.3] | 4.24 | 0.0031 | 0.0010 | 27 | 464 / 464 |
+| qs_and2_sw2_1 | sw2 | 9.60 x 7.56 | 72.6 | 58.7 [58.6..58.8] | 5.59 | 0.0033 | 0.0013 | 0 | 571 / 533 |
+| qs_xor2_sw2_1 | sw2 | 9.60 x 7.56 | 72.6 | 58.2 [58.2..58.3] | 4.97 | 0.0014 | 0.0006 | 0 | 511 / 511 |
 <!-- /cell-table -->
+
+Forms: `sabl` is plain SABL; `sw1` adds the single switch of shared/refs/000
+(Figs. 7, 9: one PMOS, gate CLK, ties n1 to n2 while CLK is low), `sw2` the
+dual switch (Figs. 8, 11: a PMOS from each of n1 and n2 to VDD). A switched
+gate is its plain gate, placement and wiring unchanged, with the switch
+fingers at both outer ends of the PMOS row (see "Equalised SABL" below).
 
 Figures at typ (1.2 V, 25 C) from the memory-effect bench on the
 Magic-extracted netlist at 100 MHz (10 ns period, rails lagging CLK by
@@ -54,6 +64,35 @@ drawn over a 0 -> VDD swing, kit models in ngspice), must agree within 2 %
 or 0.05 fF (`python3 -m qs.signoff.balance`, reports/balance.md; the
 convention is stated at the top of qs/signoff/balance.py).
 
+## Equalised SABL: what the extracted cells show
+
+The die's question: does SABL stay data-independent once n1 and n2 are
+equalised during precharge, and at what energy? From the extracted cells
+(reports/memory_effect.md: gate x form x corner, energy overhead of each
+switched form over its plain gate; plots reports/memory_qs_and2_sabl_1.png,
+reports/memory_qs_xor2_sabl_1.png):
+
+- The dual switch removes the memory effect at every size (0.00 mV at typ and
+  slow, both gates) for about +40 % energy per cycle (VDD plus the CLK pin):
+  both inner nodes start every evaluation at VDD.
+- The single switch does not, at any size worth drawing: n1 and n2 sit near
+  0 V in precharge, so the PMOS between them (gate at 0 V) has |Vgs| below
+  |Vth| and passes little charge. reports/switch_sweep.md sweeps it on the
+  extracted cell from 2 x 0.30 um to 2 x 16 x 0.75 um: at the dual switch's
+  energy it still leaves tens of mV; it reaches about 6 mV (slow) only past
+  +60 % energy.
+- The switch sizes are the sweep's picks (rule in qs/signoff/sweep.py and in
+  each CDL header): dual switch 1 x 0.30 um at each end; single switch the
+  least memory effect within the dual switch's energy, 8 x 0.75 um at each
+  end for AND/NAND, 2 x 0.75 um for XOR/XNOR. Figures the cells miss are rows
+  of UNMET.md.
+- The mission's planted faults are CI tests (tests/test_damage.py): the
+  equalising PMOS deleted from qs_and2_sw1_1 and one of the two from
+  qs_xor2_sw2_1 in layout copies, and A/A_N swapped on both switched AND/NAND
+  gates; each is caught by the kit's LVS against the hand-written CDL and by
+  the memory-effect bench on the copy's extraction (effect above 5 mV and above
+  the intact cell's; the wrong output rising).
+
 ## The slice
 
 - 7.56 um high (18 tracks of 0.42 um), width a whole number of 0.48 um sites
@@ -69,7 +108,7 @@ convention is stated at the top of qs/signoff/balance.py).
 
 ## Balance: how an SABL gate is drawn
 
-Both gates share one template, `qs/cells/sabl.py` (14 sites, 6.72 x 7.56 um):
+The plain gates share one template, `qs/cells/sabl.py` (14 sites, 6.72 x 7.56 um):
 
     R4  Y MP4 VDD MP0 Z MP2 VDD  |  VDD MP3 ZN MP1 VDD MP5 Y_N      PMOS, under VDD
     R3            Z MN0 D MN2 DN MN1 ZN                            sense amplifier NMOS
@@ -85,12 +124,22 @@ Both gates share one template, `qs/cells/sabl.py` (14 sites, 6.72 x 7.56 um):
   (a CLK wire on track 11 under Z as on track 14 over ZN).
 - AND/NAND uses the fully connected DPDN (D and DN two devices each, n1 and n2
   three each, every discharge two deep); XOR/XNOR the DPDN of Fig. 4b, which
-  maps onto itself, so its inputs mirror too. The XOR's A and A_N cross on
-  Metal3 two tracks clear of the n1/n2 wiring, their columns mirror each other
-  about D's column, so both rails couple alike to D, DN, n1 and n2.
+  maps onto itself, so its inputs mirror too. The mirror maps A and A_N
+  onto themselves, so only the wiring makes them load the cell alike: both
+  cross low on Metal3 (tracks 3 and 4), far from D/DN on track 10, and A_N
+  runs Metal2 beside CLK as A's pin does (the XOR's NED fell from 0.80 % to
+  0.28 %, the dual-switch XOR's from 0.85 % to 0.14 %).
 - Wiring is written explicitly on the grid (`qs/cells/slice.py` lists the
   elements) rather than found by a router, so that mirror images stay mirror
   images.
+- Switched forms: R4 is full from column -7 to 7 and R3 blocks the centre,
+  so the switch fingers sit at both outer ends of R4 (the cell grows by whole
+  sites), left and right chains mirror images; P (n1 or n2) runs out on
+  track 6 to the left chain, Q to the right one, and the single switch also
+  brings Q left on track 5 and P right on track 7 (point images, as the
+  DPDN's own P/Q wiring). A VDD column between each output column and its
+  switch keeps Y from coupling into the inner node (0.8 fF without it; NED
+  of the extracted dual-switch XOR fell from 2.7 % to 0.85 %).
 
 ## Timing views
 

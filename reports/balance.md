@@ -8,14 +8,14 @@ Netlist: `build/pex/qs_and2_sabl_1.spice`
 
 | node | wiring (fF) | terminals (fF) | total (fF) | partner | mismatch (%) | verdict |
 |---|---|---|---|---|---|---|
-| Z | 4.203 | 4.757 | 8.960 | ZN | 0.09 | ok |
-| ZN | 4.195 | 4.757 | 8.952 | Z | 0.09 | ok |
-| D | 1.428 | 1.576 | 3.004 | DN | 0.40 | ok |
-| DN | 1.416 | 1.576 | 2.991 | D | 0.40 | ok |
+| Z | 4.208 | 4.757 | 8.965 | ZN | 0.14 | ok |
+| ZN | 4.195 | 4.757 | 8.952 | Z | 0.14 | ok |
+| D | 1.428 | 1.576 | 3.004 | DN | 0.04 | ok |
+| DN | 1.429 | 1.576 | 3.005 | D | 0.04 | ok |
 | Y | 1.761 | 1.188 | 2.948 | Y_N | 0.04 | ok |
 | Y_N | 1.762 | 1.188 | 2.949 | Y | 0.04 | ok |
 
-One ngspice run, 25 terminal measurements, 0.6 s.
+One ngspice run, 25 terminal measurements, 0.4 s.
 
 ## qs_xor2_sabl_1
 
@@ -23,13 +23,77 @@ Netlist: `build/pex/qs_xor2_sabl_1.spice`
 
 | node | wiring (fF) | terminals (fF) | total (fF) | partner | mismatch (%) | verdict |
 |---|---|---|---|---|---|---|
-| Z | 4.305 | 4.757 | 9.063 | ZN | 0.05 | ok |
-| ZN | 4.301 | 4.757 | 9.058 | Z | 0.05 | ok |
-| D | 1.777 | 1.576 | 3.352 | DN | 0.11 | ok |
-| DN | 1.773 | 1.576 | 3.349 | D | 0.11 | ok |
-| Y | 1.761 | 1.188 | 2.948 | Y_N | 0.03 | ok |
-| Y_N | 1.762 | 1.188 | 2.949 | Y | 0.03 | ok |
-| n1 | 1.630 | 1.384 | 3.014 | n2 | 0.07 | ok |
-| n2 | 1.628 | 1.384 | 3.012 | n1 | 0.07 | ok |
+| Z | 4.212 | 4.757 | 8.969 | ZN | 0.08 | ok |
+| ZN | 4.205 | 4.757 | 8.962 | Z | 0.08 | ok |
+| D | 1.311 | 1.576 | 2.887 | DN | 0.45 | ok |
+| DN | 1.324 | 1.576 | 2.900 | D | 0.45 | ok |
+| Y | 1.765 | 1.188 | 2.953 | Y_N | 0.03 | ok |
+| Y_N | 1.766 | 1.188 | 2.953 | Y | 0.03 | ok |
+| n1 | 1.660 | 1.384 | 3.044 | n2 | 0.83 | ok |
+| n2 | 1.634 | 1.384 | 3.019 | n1 | 0.83 | ok |
 
-One ngspice run, 27 terminal measurements, 0.5 s.
+One ngspice run, 27 terminal measurements, 0.4 s.
+
+## qs_and2_sw1_1
+
+Netlist: `build/pex/qs_and2_sw1_1.spice`
+
+| node | wiring (fF) | terminals (fF) | total (fF) | partner | mismatch (%) | verdict |
+|---|---|---|---|---|---|---|
+| Z | 4.197 | 4.757 | 8.954 | ZN | 0.10 | ok |
+| ZN | 4.188 | 4.757 | 8.945 | Z | 0.10 | ok |
+| D | 1.421 | 1.576 | 2.997 | DN | 0.21 | ok |
+| DN | 1.428 | 1.576 | 3.003 | D | 0.21 | ok |
+| Y | 2.647 | 1.188 | 3.834 | Y_N | 0.03 | ok |
+| Y_N | 2.648 | 1.188 | 3.835 | Y | 0.03 | ok |
+
+One ngspice run, 25 terminal measurements, 0.4 s.
+
+## qs_xor2_sw1_1
+
+Netlist: `build/pex/qs_xor2_sw1_1.spice`
+
+| node | wiring (fF) | terminals (fF) | total (fF) | partner | mismatch (%) | verdict |
+|---|---|---|---|---|---|---|
+| Z | 4.203 | 4.757 | 8.960 | ZN | 0.04 | ok |
+| ZN | 4.200 | 4.757 | 8.957 | Z | 0.04 | ok |
+| D | 1.305 | 1.576 | 2.880 | DN | 1.17 | ok |
+| DN | 1.339 | 1.576 | 2.915 | D | 1.17 | ok |
+| Y | 2.652 | 1.188 | 3.840 | Y_N | 0.02 | ok |
+| Y_N | 2.653 | 1.188 | 3.841 | Y | 0.02 | ok |
+| n1 | 5.602 | 3.689 | 9.290 | n2 | 1.21 | ok |
+| n2 | 5.716 | 3.689 | 9.404 | n1 | 1.21 | ok |
+
+One ngspice run, 31 terminal measurements, 0.5 s.
+
+## qs_and2_sw2_1
+
+Netlist: `build/pex/qs_and2_sw2_1.spice`
+
+| node | wiring (fF) | terminals (fF) | total (fF) | partner | mismatch (%) | verdict |
+|---|---|---|---|---|---|---|
+| Z | 4.195 | 4.757 | 8.952 | ZN | 0.13 | ok |
+| ZN | 4.183 | 4.757 | 8.940 | Z | 0.13 | ok |
+| D | 1.421 | 1.576 | 2.996 | DN | 0.05 | ok |
+| DN | 1.422 | 1.576 | 2.998 | D | 0.05 | ok |
+| Y | 2.644 | 1.188 | 3.831 | Y_N | 0.03 | ok |
+| Y_N | 2.645 | 1.188 | 3.832 | Y | 0.03 | ok |
+
+One ngspice run, 25 terminal measurements, 0.4 s.
+
+## qs_xor2_sw2_1
+
+Netlist: `build/pex/qs_xor2_sw2_1.spice`
+
+| node | wiring (fF) | terminals (fF) | total (fF) | partner | mismatch (%) | verdict |
+|---|---|---|---|---|---|---|
+| Z | 4.199 | 4.757 | 8.956 | ZN | 0.07 | ok |
+| ZN | 4.192 | 4.757 | 8.949 | Z | 0.07 | ok |
+| D | 1.304 | 1.576 | 2.880 | DN | 0.46 | ok |
+| DN | 1.317 | 1.576 | 2.893 | D | 0.46 | ok |
+| Y | 2.648 | 1.188 | 3.836 | Y_N | 0.02 | ok |
+| Y_N | 2.649 | 1.188 | 3.836 | Y | 0.02 | ok |
+| n1 | 3.137 | 1.651 | 4.788 | n2 | 0.50 | ok |
+| n2 | 3.113 | 1.651 | 4.764 | n1 | 0.50 | ok |
+
+One ngspice run, 29 terminal measurements, 0.5 s.
