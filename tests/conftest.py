@@ -1,6 +1,7 @@
 """Shared test set-up: the project on sys.path, the `kit` guard and the cell list."""
 import os
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -21,6 +22,36 @@ def kit():
             pytest.fail("nokit: the IHP SG13G2 kit or its tools are missing in CI")
         pytest.skip("nokit")
     return paths.KIT
+
+
+class Prefetch:
+    """A test file's independent tool runs (DRC, LVS, extraction, simulation), started
+    together on first use, one process per core this process may use; each test waits
+    for its own result and judges it as before (a failed run raises in its test)."""
+
+    def __init__(self):
+        self.ex, self.futures = None, {}
+
+    def start(self, jobs):
+        """jobs: {key: (function, args)}; only the first call starts them."""
+        if self.ex is None:
+            self.ex = ProcessPoolExecutor(max_workers=max(1, len(os.sched_getaffinity(0))))
+            self.futures = {k: self.ex.submit(fn, *args) for k, (fn, args) in jobs.items()}
+        return self
+
+    def get(self, key):
+        return self.futures[key].result()
+
+    def close(self):
+        if self.ex is not None:
+            self.ex.shutdown(cancel_futures=True)
+
+
+@pytest.fixture(scope="module")
+def prefetch():
+    p = Prefetch()
+    yield p
+    p.close()
 
 
 def pytest_generate_tests(metafunc):

@@ -5,7 +5,8 @@ A damage that passes its check means the check cannot fail, and fails CI.
 import pytest
 
 from qs import paths
-from qs.signoff import damage, drc, lvs, pex
+from qs.cells import NAMES
+from qs.signoff import damage, drc, lvs, memory, pex
 from qs.signoff.function import check_function
 from qs.views import lef, liberty
 
@@ -21,24 +22,67 @@ def lvs_matches(cell, damaged, name):
     return ok
 
 
-def test_spacing_cut_caught_by_drc(kit, cell):
-    gds(cell)
-    found = drc.run(damage.spacing_cut(cell), cell, paths.build("damage", cell, "drc"))
+def _memory_of(cell, damaged, name):
+    from qs.signoff import memory
+    net = pex.extract(damaged, cell, paths.build("damage", cell, f"pex_{name}"))
+    return memory.measure(cell, net, "typ", paths.build("damage", cell, f"memory_{name}"))
+
+
+# ---- the runs: each damaged copy is made and checked in one job (conftest.Prefetch) ------------
+
+def spacing_job(cell):
+    return drc.run(damage.spacing_cut(cell), cell, paths.build("damage", cell, "drc"))
+
+
+def contact_job(cell):
+    return lvs_matches(cell, damage.contact_removed(cell), "contact_removed")
+
+
+def lvs_function_job(cell, name, with_memory=False):
+    """(LVS verdict, function mismatches, memory-bench result or None) of one damaged copy."""
+    damaged = getattr(damage, name)(cell)
+    ok = lvs_matches(cell, damaged, name)
+    net = pex.extract(damaged, cell, paths.build("damage", cell, f"pex_{name}"))
+    bad = check_function(cell, net, "typ", paths.build("damage", cell, f"fn_{name}"))
+    mem = memory.measure(cell, net, "typ", paths.build("damage", cell, f"memory_{name}")) if with_memory else None
+    return ok, bad, mem
+
+
+def switch_job(cell, sides):
+    damaged = damage.switch_deleted(cell, sides)
+    return lvs_matches(cell, damaged, f"switch_{sides}_deleted"), _memory_of(cell, damaged, f"switch_{sides}")
+
+
+SWITCH_DELETED = [("qs_and2_sw1_1", "AB"), ("qs_xor2_sw2_1", "A")]
+RAILS_SWAPPED_MEMORY = ["qs_and2_sw1_1", "qs_and2_sw2_1"]
+
+
+def runs(prefetch):
+    for cell in NAMES:
+        gds(cell)
+    jobs = {}
+    for cell in NAMES:
+        jobs[("spacing", cell)] = (spacing_job, (cell,))
+        jobs[("contact", cell)] = (contact_job, (cell,))
+        jobs[("rails_swapped", cell)] = (lvs_function_job, (cell, "rails_swapped", cell in RAILS_SWAPPED_MEMORY))
+        jobs[("node_cut", cell)] = (lvs_function_job, (cell, "node_cut"))
+    jobs.update({("switch", c, s): (switch_job, (c, s)) for c, s in SWITCH_DELETED})
+    return prefetch.start(jobs)
+
+
+def test_spacing_cut_caught_by_drc(kit, prefetch, cell):
+    found = runs(prefetch).get(("spacing", cell))
     assert "M1.b" in found, f"DRC missed a Metal1 spacing below M1.b: {found}"
 
 
-def test_contact_removed_caught_by_lvs(kit, cell):
-    gds(cell)
-    assert not lvs_matches(cell, damage.contact_removed(cell), "contact_removed")
+def test_contact_removed_caught_by_lvs(kit, prefetch, cell):
+    assert not runs(prefetch).get(("contact", cell))
 
 
 @pytest.mark.parametrize("name", ["rails_swapped", "node_cut"])
-def test_damage_caught_by_lvs_and_function(kit, cell, name):
-    gds(cell)
-    damaged = getattr(damage, name)(cell)
-    assert not lvs_matches(cell, damaged, name), f"LVS missed {name}"
-    net = pex.extract(damaged, cell, paths.build("damage", cell, f"pex_{name}"))
-    bad = check_function(cell, net, "typ", paths.build("damage", cell, f"fn_{name}"))
+def test_damage_caught_by_lvs_and_function(kit, prefetch, cell, name):
+    ok, bad, _ = runs(prefetch).get((name, cell))
+    assert not ok, f"LVS missed {name}"
     assert bad, f"the function test missed {name}"
 
 
@@ -57,22 +101,13 @@ def test_liberty_delay_halved_caught(corner, cell):
 
 # ---- the mission's planted faults: each caught by LVS and by the memory-effect bench ------------
 
-def _memory_of(cell, damaged, name):
-    from qs.signoff import memory
-    net = pex.extract(damaged, cell, paths.build("damage", cell, f"pex_{name}"))
-    return memory.measure(cell, net, "typ", paths.build("damage", cell, f"memory_{name}"))
-
-
-@pytest.mark.parametrize("switched, sides", [("qs_and2_sw1_1", "AB"), ("qs_xor2_sw2_1", "A")])
-def test_switch_deleted_caught(kit, switched, sides):
+@pytest.mark.parametrize("switched, sides", SWITCH_DELETED)
+def test_switch_deleted_caught(kit, prefetch, switched, sides):
     """The equalising PMOS deleted (both halves of the single switch; one of the dual
     switch's two) in a layout copy: LVS fails, and the memory effect of the copy's
     extraction is above 5 mV and above the intact cell's."""
-    from qs.signoff import memory
-    gds(switched)
-    damaged = damage.switch_deleted(switched, sides)
-    assert not lvs_matches(switched, damaged, f"switch_{sides}_deleted"), "LVS missed the deleted switch"
-    res = _memory_of(switched, damaged, f"switch_{sides}")
+    ok, res = runs(prefetch).get(("switch", switched, sides))
+    assert not ok, "LVS missed the deleted switch"
     assert not res["function_errors"], res["function_errors"][:5]
     intact = memory.load(switched, "typ")
     assert intact is not None, "run tests/test_memory.py first (the intact cell's figure)"
@@ -81,13 +116,11 @@ def test_switch_deleted_caught(kit, switched, sides):
     assert mv > intact["memory_effect_mV"] + memory.SWITCHED_MEMORY_MAX_MV, (mv, intact["memory_effect_mV"])
 
 
-@pytest.mark.parametrize("switched", ["qs_and2_sw1_1", "qs_and2_sw2_1"])
-def test_rails_swapped_caught_by_memory_bench(kit, switched):
+@pytest.mark.parametrize("switched", RAILS_SWAPPED_MEMORY)
+def test_rails_swapped_caught_by_memory_bench(kit, prefetch, switched):
     """A and A_N swapped on a switched AND/NAND: LVS fails, and the memory-effect bench
     fails because the wrong output rises."""
-    gds(switched)
-    damaged = damage.rails_swapped(switched)
-    assert not lvs_matches(switched, damaged, "A_A_N_swapped"), "LVS missed A and A_N swapped"
-    res = _memory_of(switched, damaged, "A_A_N_swapped")
+    ok, _, res = runs(prefetch).get(("rails_swapped", switched))
+    assert not ok, "LVS missed A and A_N swapped"
     assert res["function_errors"], "the memory bench missed A and A_N swapped"
     assert any(r["out"] != r["expected"] for r in res["rows"])

@@ -1,36 +1,54 @@
-"""Extracted netlist against the Verilog model, cycle by cycle, at both corners."""
+"""Extracted netlist against the Verilog model, cycle by cycle, at both corners.
+
+Every simulation of this file starts on first use, side by side (conftest.Prefetch)."""
 import pytest
 
 from qs import paths
+from qs.cells import NAMES
 from qs.signoff import function, spice
 
+CORNERS = ["typ", "slow"]
 
-@pytest.mark.parametrize("corner", ["typ", "slow"])
-def test_function(kit, cell, corner):
+
+def real_run(cell):
+    """(values, ngspice samples, Icarus samples) of the cell's sequence at typ."""
     net = spice.pex_netlist(cell)
-    if not net.is_file():
-        pytest.fail(f"{net} missing: run the extraction first (make pex)")
-    bad = function.check_function(cell, net, corner, paths.build("function", cell, corner))
+    values = function.sequence(cell)
+    run_dir = paths.build("function_cases", cell)
+    return values, function.spice_samples(cell, net, "typ", values, run_dir), \
+        function.icarus_samples(cell, values, run_dir)
+
+
+def runs(prefetch):
+    for cell in NAMES:
+        if not spice.pex_netlist(cell).is_file():
+            pytest.fail(f"{spice.pex_netlist(cell)} missing: run the extraction first (make pex)")
+    jobs = {(cell, k): (function.check_function, (cell, spice.pex_netlist(cell), k,
+                                                   paths.build("function", cell, k)))
+            for cell in NAMES for k in CORNERS}
+    jobs.update({cell: (real_run, (cell,)) for cell in NAMES})
+    return prefetch.start(jobs)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_function(kit, prefetch, cell, corner):
+    bad = runs(prefetch).get((cell, corner))
     assert not bad, f"{len(bad)} mismatches:\n" + "\n".join(bad)
 
 
 # ---- the bench's verdict (function.compare_samples) on real samples changed in one place ----
-# One real ngspice run (and one Icarus run) per cell at typ, cached for the module;
+# One real ngspice run (and one Icarus run) per cell at typ, from the pool above;
 # every case below changes one sampled voltage of a copy and judges it again.
-_REAL = {}
+_PREFETCH = []
+
+
+@pytest.fixture(autouse=True)
+def _keep(prefetch):
+    _PREFETCH[:] = [prefetch]
 
 
 def real_samples(cell):
-    if cell not in _REAL:
-        net = spice.pex_netlist(cell)
-        if not net.is_file():
-            pytest.fail(f"{net} missing: run the extraction first (make pex)")
-        values = function.sequence(cell)
-        run_dir = paths.build("function_cases", cell)
-        sim = function.spice_samples(cell, net, "typ", values, run_dir)
-        ref = function.icarus_samples(cell, values, run_dir)
-        _REAL[cell] = (values, sim, ref)
-    return _REAL[cell]
+    return runs(_PREFETCH[0]).get(cell)
 
 
 VDD = spice.CORNERS["typ"]["vdd"]

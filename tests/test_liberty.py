@@ -130,12 +130,18 @@ def test_compare_passes_unchanged_copy(corner, cell):
     assert y == x and liberty.compare(src, copy) == []
 
 # ---- the step resolves the fastest edge ----------------------------------------------------
-def test_step_resolves_fastest_edge(kit, cell):
+def step_runs(prefetch):
+    """Every cell's step check, side by side (conftest.Prefetch), one process each."""
+    for c in NAMES:
+        if not spice.pex_netlist(c).is_file():
+            pytest.fail(f"{spice.pex_netlist(c)} missing (run the pex step first)")
+    return prefetch.start({c: (liberty.step_check, (c, "typ", "pex", 1)) for c in NAMES})
+
+
+def test_step_resolves_fastest_edge(kit, prefetch, cell):
     """The lightest point (fastest slew, 1 fF) re-run with every step ten times finer: every
     arc's delay and transition agree within 2 %."""
-    if not spice.pex_netlist(cell).is_file():
-        pytest.fail(f"{spice.pex_netlist(cell)} missing (run the pex step first)")
-    rows = liberty.step_check(cell, "typ", "pex")
+    rows = step_runs(prefetch).get(cell)
     bad = [f"{pin}->{out} {'rise' if rise else 'fall'} {q}: {v * 1e3:.2f} ps, {liberty.FINER}x finer {f * 1e3:.2f} ps"
            for (pin, out, rise), q, v, f in rows if not liberty.agree(v, f)]
     assert rows and not bad, "\n".join(bad)

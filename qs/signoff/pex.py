@@ -33,7 +33,9 @@ def extract(gds_path, cell, out_dir=None):
     if not gds_path.is_file():
         raise FileNotFoundError(f"no GDS {gds_path}")
     target = Path(out_dir) / f"{cell}.spice" if out_dir else spice.pex_netlist(cell)
-    work = paths.build("pex", "work", cell)   # .ext files stay out of the result folder
+    # .ext files stay out of the result folder; one work folder per result folder, so
+    # copies of one cell extract side by side
+    work = paths.build("pex", "work", cell) if out_dir is None else paths.build(Path(out_dir) / "magic_work")
     for f in work.glob("*"):
         f.unlink()
     env = dict(os.environ, QS_GDS=str(gds_path), QS_CELL=cell, QS_OUT=str(work))

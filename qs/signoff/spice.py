@@ -68,8 +68,9 @@ def instance(name, cell, path, conn):
 
 
 def workers(n=None, jobs=None):
-    """Parallel ngspice runs: n, else $QS_WORKERS, else one per core; never more than the jobs."""
-    n = n or int(os.environ.get("QS_WORKERS", 0)) or os.cpu_count()
+    """Parallel ngspice runs: n, else $QS_WORKERS, else one per core this process may use
+    (taskset, CI); never more than the jobs."""
+    n = n or int(os.environ.get("QS_WORKERS", 0)) or len(os.sched_getaffinity(0))
     return max(1, min(n, jobs or n))
 
 

@@ -36,6 +36,7 @@ Units: ns, pF, pJ (internal energy), pW (leakage).
 """
 import argparse
 import itertools
+import os
 import re
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -568,8 +569,12 @@ def characterise_all(corners, source="pex", cells=NAMES, workers=None):
             jobs += [(cell, corner, si, tuple(range(len(LOADS))), str(nets[cell]), str(root / f"{cell}_s{si}"),
                       False, 1) for si in reversed(range(len(SLEWS)))]
             jobs.append((cell, corner, MID, CAP_LOADS, str(nets[cell]), str(root / f"{cell}_caps"), True, 1))
+    # longest first (the biggest netlist, the slow corner), so no long run is left alone
+    # at the end on a machine with few cores; results do not depend on the order
+    order = sorted(range(len(jobs)), key=lambda i: (-os.path.getsize(jobs[i][4]), jobs[i][1] != "slow", i))
     with ProcessPoolExecutor(max_workers=spice.workers(workers, len(jobs))) as ex:
-        futs = [ex.submit(run_deck, j) for j in jobs]
+        submitted = {i: ex.submit(run_deck, jobs[i]) for i in order}
+        futs = [submitted[i] for i in range(len(jobs))]
         leaks = {(corner, cell): ex.submit(leakage, cell, corner, str(nets[cell]),
                                            str(paths.build("liberty", source, corner)))
                  for corner in corners for cell in cells}
