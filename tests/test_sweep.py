@@ -86,3 +86,44 @@ def test_pick_rules():
     assert sweep.best([s1, s2, s3], budget) is s2                          # s3 is 0.1 % over at typ
     assert sweep.best([s1, s2, row(20, 10, 0.30, 0.431)], budget) is s2     # 0.1 % over at slow
     assert sweep.best([s1, row(50, 40, 0.40, 0.40)], budget) is s1          # equal is not below
+
+
+# ---- rows of the sweep other than the committed size, re-measured by the independent bench ----
+# One row per form, rebuilt from its generator description and extracted here; the
+# independent bench (qs.signoff.refigure: one run per pair, its own code path) measures it,
+# and the plain gate's energies come from that bench's stored results (tests/test_refigure.py).
+REMEASURED = [("qs_and2_sw1_1", 1, sweep.MIN_FINGER_W), ("qs_xor2_sw2_1", 1, 0.75)]
+
+
+def _refigure_plain(plain, corner):
+    import json
+    p = paths.BUILD / "refigure" / f"{plain}_{corner}.json"
+    if not p.is_file():
+        pytest.fail(f"{p} missing: run tests/test_refigure.py first")
+    return json.loads(p.read_text())
+
+
+@pytest.mark.parametrize("switched, fingers, w", REMEASURED)
+def test_sweep_row_agrees_with_independent_bench(kit, switched, fingers, w):
+    """Memory effect and NED within the independent bench's tolerances (2 % with its floors,
+    plus half a printed unit); the energy ratio to the plain gate (1 + overhead) within 2 %."""
+    from qs.signoff import pex
+    from qs.signoff import refigure as rf
+    row = next(r for r in rows(switched) if (r["fingers"], r["finger_w"]) == (fingers, w))
+    name, gds, _, _ = sweep.build_variant(switched, fingers, w)
+    net = pex.extract(gds, name, paths.build("sweep_check", name))
+    results = {r["corner"]: r for r in rf.measure_many([(name, k, net) for k in memory.CORNERS])}
+    bad = []
+    for k in memory.CORNERS:
+        ours = results[k]
+        assert not ours["errors"], ours["errors"][:5]
+        for key, printed, half in (("memory_effect_mV", row[k]["mem_mV"], 0.005),
+                                   ("ned", row[k]["ned"], 0.0005 / 100)):
+            ok, diff, tol = rf.agree(key, ours[key], dict(rf.figures(ours), **{key: printed}), half)
+            if not ok:
+                bad.append(f"{k} {key}: bench {ours[key]:.6g}, sweep {printed:.6g} (tolerance {tol:.3g})")
+        plain = _refigure_plain(memory.desc(switched)["plain"], k)
+        ovh = rf.overhead_pct(ours, plain)
+        if not rf.overhead_agrees(ovh, row[k]["overhead"] * 100, 0.05):
+            bad.append(f"{k} overhead: bench {ovh:+.2f} %, sweep {row[k]['overhead'] * 100:+.1f} %")
+    assert not bad, "\n".join(bad)

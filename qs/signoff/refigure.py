@@ -405,10 +405,12 @@ def workers(n_jobs):
 
 
 def measure_many(specs, max_procs=None):
-    """Results for [(gate, corner)]: every pair of every spec in one pool of processes."""
+    """Results for [(gate, corner)] or [(gate, corner, netlist)] (another netlist of the
+    gate, e.g. a sweep variant's): every pair of every spec in one pool of processes."""
     jobs, plan = [], []
-    for gate, corner in specs:
-        net = str(gate_netlist(gate))
+    for spec in specs:
+        gate, corner = spec[:2]
+        net = str(spec[2] if len(spec) > 2 else gate_netlist(gate))
         if not Path(net).is_file():
             raise FileNotFoundError(f"{net} missing: run the extraction first (make pex)")
         vals = input_values(gate)

@@ -16,7 +16,10 @@ ngspice 45, Icarus Verilog and OpenSTA on the PATH:
 
 Both install the Python packages the project imports (`requirements.txt`:
 klayout, numpy, matplotlib, pytest) first. `.ci/run` calls `make test`, then
-prints UNMET.md and the sign-off summary (cell x step). Without the kit every
+prints UNMET.md and the sign-off summary (cell x step). Pinned to two cores
+(`taskset -c 0,1`) it takes about 33 minutes; each test file starts its
+independent tool runs (DRC, LVS, damaged copies, simulations) side by side, one
+process per usable core. Without the kit every
 kit-bound test reports `nokit`; in CI (`CI=true`) that is a failure. Every
 package the mission names is served here; no substitute was needed.
 
@@ -79,8 +82,9 @@ reports/memory_qs_xor2_sabl_1.png):
   0 V in precharge, so the PMOS between them (gate at 0 V) has |Vgs| below
   |Vth| and passes little charge. reports/switch_sweep.md sweeps it on the
   extracted cell from 2 x 0.30 um to 2 x 16 x 0.75 um: at the dual switch's
-  energy it still leaves tens of mV; it reaches about 6 mV (slow) only past
-  +60 % energy.
+  energy it still leaves 20 to 55 mV; it reaches about 6 mV (slow) only past
+  +60 % energy. Two of its rows besides the committed ones are re-measured in CI
+  by the independent bench (tests/test_sweep.py).
 - The switch sizes are the sweep's picks (rule in qs/signoff/sweep.py and in
   each CDL header): dual switch 1 x 0.30 um at each end; single switch the
   least memory effect within the dual switch's energy, 8 x 0.75 um at each
@@ -170,7 +174,7 @@ state, state and trigger), PULSE sources, `meas` crossings, an in-circuit
 charge meter for energies, DC operating points for leakage. Agreement: 5 % or
 2 ps (delays, transitions), 5 % or 0.5 fJ (internal energy; why 0.5 fJ: the
 bench's docstring), 10 % (capacitance, leakage); margins in reports/arc.md.
-About 2.5 min on two cores (at most four ngspice processes).
+About 6.5 min on two cores for the six gates (at most four ngspice processes).
 
 ## How a cell is made
 
