@@ -26,3 +26,4 @@ release is cut while it holds a row.
 | 19 | NED <= 0.2 %: qs_and2_sw2_1 slow measured 0.2764 % (the AND/NAND DPDN is not mirror-symmetric: with n1 and n2 precharged to VDD the Y and Y_N discharges move different charge (CLK->Y 571 ps vs CLK->Y_N 533 ps at typ)) | tests/test_memory.py | 2026-12-16 |
 | 20 | CLK->Y vs CLK->Y_N within 5 %: qs_and2_sw2_1 slow measured 7.947 % (the AND/NAND DPDN is not mirror-symmetric: with n1 and n2 precharged to VDD the Y and Y_N discharges move different charge (CLK->Y 571 ps vs CLK->Y_N 533 ps at typ)) | tests/test_memory.py | 2026-12-16 |
 | 21 | delay spread over the 16 pairs <= 5 %: qs_and2_sw2_1 slow measured 14 % (the AND/NAND DPDN is not mirror-symmetric: with n1 and n2 precharged to VDD the Y and Y_N discharges move different charge (CLK->Y 571 ps vs CLK->Y_N 533 ps at typ)) | tests/test_memory.py | 2026-12-16 |
+| 22 | .ci/run pinned to 2 cores <= 40 min measured 41.1 min (clean clones of main on this 8-core host, `taskset -c 0,1`: 32.7 min at b4ffa45, 41.1 min at 941dbdd with 1 min of added tests; Liberty regeneration of six cells is about a third of it) | .ci/run | 2026-12-17 |
