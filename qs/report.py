@@ -13,7 +13,7 @@ import re
 import klayout.db as db
 
 from qs import paths
-from qs.cells import CELLS, NAMES
+from qs.cells import CELLS, GATES
 from qs.rules import LAYERS
 
 BEGIN, END = "<!-- cell-table -->", "<!-- /cell-table -->"
@@ -49,7 +49,7 @@ def row(cell, corner="typ"):
 
 
 def table():
-    return "\n".join(HEADER + [row(c) for c in NAMES])
+    return "\n".join(HEADER + [row(c) for c in GATES])
 
 
 def readme_table(text):

@@ -9,7 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from qs import paths  # noqa: E402
-from qs.cells import NAMES  # noqa: E402
+from qs.cells import CELLS, NAMES  # noqa: E402
 
 IN_CI = os.environ.get("CI", "").lower() == "true"
 
@@ -55,8 +55,11 @@ def prefetch():
 
 
 def pytest_generate_tests(metafunc):
+    """`cell` runs over the whole cell list, or over one family where the test file
+    says CELL_FAMILY = "sabl" (gates) or "saff" (flip-flops)."""
     if "cell" in metafunc.fixturenames:
-        metafunc.parametrize("cell", NAMES)
+        family = getattr(metafunc.module, "CELL_FAMILY", None)
+        metafunc.parametrize("cell", [c for c in NAMES if family in (None, CELLS[c]["family"])])
 
 
 # Sign-off order (CI order): build, checks on the central cell, then views and arcs.

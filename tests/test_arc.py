@@ -2,12 +2,16 @@
 entry type of every cell, both corners, three table points; the comparison's limits just
 past and just inside; damaged copies caught."""
 import math
+import re
 
 import pytest
 
-from qs.cells import CELLS, NAMES
+from qs import paths
+from qs.cells import CELLS, GATES as NAMES
 from qs.signoff import arc, damage, spice
 from qs.views import liberty
+
+CELL_FAMILY = "sabl"     # the SABL gates; the flip-flops have their own test files
 
 CORNERS = list(spice.CORNERS)
 POINTS = ("light", "middle", "heavy")
@@ -40,7 +44,8 @@ def rows_of(corner, cell, path=None):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_bench_runs_clean(kit, corner, cell):
     """No bench error (a failed measure, an output that moved when it must not or did not
-    settle) and no structural difference: arcs, senses, tables, pins, `when` states."""
+    settle) and no structural difference: arcs, timing types and senses, tables, pins,
+    `when` states."""
     d = measured()[cell][corner]
     _, bad = rows_of(corner, cell)
     assert not d["errors"] and not bad, "\n".join(d["errors"][:10] + bad[:10])
@@ -230,6 +235,27 @@ def test_sense_flipped_caught(kit, corner, cell):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
+def test_clock_arcs_combinational_caught(kit, corner, cell):
+    """CLK -> output arcs combinational again (the form through which STA carries the clock
+    to every output): caught."""
+    clk = CELLS[cell]["clock"]
+    caught(corner, cell, damage.liberty_clock_arcs_combinational(committed(corner), [cell], cell),
+           f"{clk}->", "timing_type combinational")
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_clock_edge_types_swapped_caught(kit, corner, cell):
+    """The evaluation filed under the CLK fall and the precharge under the CLK rise: caught."""
+    clk, out = CELLS[cell]["clock"], CELLS[cell]["outputs"][0]
+    text = committed(corner).read_text()
+    swap = {"rising_edge": "falling_edge", "falling_edge": "rising_edge"}
+    path = paths.build("damage", cell) / f"clock_edges_swapped_{committed(corner).name}"
+    path.write_text(re.sub(r"timing_type : (rising_edge|falling_edge);",
+                           lambda m: f"timing_type : {swap[m.group(1)]};", text))
+    caught(corner, cell, path, f"{clk}->{out} cell_rise", "timing_type falling_edge")
+
+
+@pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("pin_is_clock", [True, False], ids=["clk_arc", "rail_arc"])
 def test_transition_swapped_with_delay_caught(kit, corner, cell, pin_is_clock):
     out = CELLS[cell]["outputs"][0]
@@ -324,3 +350,29 @@ def test_timing_deck_builds(cell):
 def test_when_key():
     assert arc.when_key("CLK&!A&B") == arc.when_key("B & CLK & !A") == {("CLK", True), ("A", False), ("B", True)}
     assert math.isclose(arc.limit("leakage", 200.0), 20.0)
+
+
+def test_form_rules():
+    """The timing_type / timing_sense rule on bench edges of one output: CLK arcs are edge
+    arcs holding the output edges of their own CLK edge; rail arcs are combinational with
+    the measured sense."""
+    rec = [dict(pin="CLK", out="Y", in_rise=True, out_rise=True),
+           dict(pin="CLK", out="Y", in_rise=False, out_rise=False),
+           dict(pin="A", out="Y", in_rise=True, out_rise=True)]
+    d = {"points": {"light": {"records": rec}}}
+    sen, edges = arc.senses(d), arc.input_edges(d)
+
+    def fails(rel, kind, sense, table):
+        t = liberty.Group("timing", "")
+        t.attrs = [("related_pin", rel), ("timing_type", kind)] + ([("timing_sense", sense)] if sense else [])
+        t.groups = [liberty.Group(table, "delay_template")]
+        return arc.form_failures("qs_and2_sabl_1", "Y", t, sen, edges)
+
+    assert fails("CLK", "rising_edge", None, "cell_rise") == []
+    assert fails("CLK", "falling_edge", None, "fall_transition") == []
+    assert fails("A", "combinational", "positive_unate", "cell_rise") == []
+    assert fails("CLK", "rising_edge", None, "cell_fall")           # the precharge on the CLK rise
+    assert fails("CLK", "falling_edge", None, "cell_rise")          # the evaluation on the CLK fall
+    assert fails("CLK", "combinational", "positive_unate", "cell_rise")
+    assert fails("A", "combinational", "negative_unate", "cell_rise")
+    assert fails("A", "rising_edge", None, "cell_rise")

@@ -5,8 +5,8 @@ A damage that passes its check means the check cannot fail, and fails CI.
 import pytest
 
 from qs import paths
-from qs.cells import NAMES
-from qs.signoff import damage, drc, lvs, memory, pex
+from qs.cells import CELLS, NAMES
+from qs.signoff import damage, drc, flop_function, lvs, memory, pex
 from qs.signoff.function import check_function
 from qs.views import lef, liberty
 
@@ -38,12 +38,31 @@ def contact_job(cell):
     return lvs_matches(cell, damage.contact_removed(cell), "contact_removed")
 
 
-def lvs_function_job(cell, name, with_memory=False):
-    """(LVS verdict, function mismatches, memory-bench result or None) of one damaged copy."""
-    damaged = getattr(damage, name)(cell)
+def is_flop(cell):
+    return CELLS[cell]["family"] == "saff"
+
+
+def damage_args(cell, name):
+    """A damage's arguments for the cell: its first rail pair (A/A_N, D/D_N), an inner node
+    (the gates' DPDN node n1, the flip-flops' master node M)."""
+    return {"rails_swapped": CELLS[cell]["inputs"][0],
+            "node_cut": ("M" if is_flop(cell) else "n1",)}.get(name, ())
+
+
+def function_bench(cell, net, run_dir):
+    """Mismatches of the cell's function bench at typ (flip-flops: their bench at 500 MHz)."""
+    if is_flop(cell):
+        return flop_function.check_function(cell, net, "typ", "500MHz", run_dir)
+    return check_function(cell, net, "typ", run_dir)
+
+
+def lvs_function_job(cell, name, with_memory=False, args=None):
+    """(LVS verdict, function mismatches, memory-bench result or None) of one damaged copy
+    made by damage.<name>(cell, *args) (args: damage_args by default)."""
+    damaged = getattr(damage, name)(cell, *(damage_args(cell, name) if args is None else args))
     ok = lvs_matches(cell, damaged, name)
     net = pex.extract(damaged, cell, paths.build("damage", cell, f"pex_{name}"))
-    bad = check_function(cell, net, "typ", paths.build("damage", cell, f"fn_{name}"))
+    bad = function_bench(cell, net, paths.build("damage", cell, f"fn_{name}"))
     mem = memory.measure(cell, net, "typ", paths.build("damage", cell, f"memory_{name}")) if with_memory else None
     return ok, bad, mem
 
@@ -55,6 +74,7 @@ def switch_job(cell, sides):
 
 SWITCH_DELETED = [("qs_and2_sw1_1", "AB"), ("qs_xor2_sw2_1", "A")]
 RAILS_SWAPPED_MEMORY = ["qs_and2_sw1_1", "qs_and2_sw2_1"]
+SCAN_CELL = "qs_saffsc_1"
 
 
 def runs(prefetch):
@@ -67,6 +87,7 @@ def runs(prefetch):
         jobs[("rails_swapped", cell)] = (lvs_function_job, (cell, "rails_swapped", cell in RAILS_SWAPPED_MEMORY))
         jobs[("node_cut", cell)] = (lvs_function_job, (cell, "node_cut"))
     jobs.update({("switch", c, s): (switch_job, (c, s)) for c, s in SWITCH_DELETED})
+    jobs[("SI_cut", SCAN_CELL)] = (lvs_function_job, (SCAN_CELL, "pin_cut", False, ("SI",)))
     return prefetch.start(jobs)
 
 
@@ -87,7 +108,7 @@ def test_damage_caught_by_lvs_and_function(kit, prefetch, cell, name):
 
 
 def test_lef_pin_moved_caught(cell):
-    moved = damage.lef_pin_moved(cell)
+    moved = damage.lef_pin_moved(cell, CELLS[cell]["inputs"][0][0])
     assert lef.check_lef(moved, gds(cell), cell), "LEF check missed a pin moved off its shape"
 
 
@@ -124,3 +145,16 @@ def test_rails_swapped_caught_by_memory_bench(kit, prefetch, switched):
     assert not ok, "LVS missed A and A_N swapped"
     assert res["function_errors"], "the memory bench missed A and A_N swapped"
     assert any(r["out"] != r["expected"] for r in res["rows"])
+
+
+def test_si_cut_caught(kit, prefetch):
+    """The mission's planted fault: SI cut from the scan mux of the scan flip-flop (the Via2s
+    under its Metal3 pin removed) in a layout copy. LVS against the CDL must not match, and
+    the scan-capture bench on the copy's extraction must see a wrong value captured with SE
+    high (an evaluation showing a scan capture digitised differently from the model)."""
+    ok, bad, _ = runs(prefetch).get(("SI_cut", SCAN_CELL))
+    assert not ok, "LVS missed SI cut from the scan mux"
+    shown = flop_function.scan_shown(SCAN_CELL)
+    wrong = [m for m in bad if " vs verilog " in m and " evaluation " in m
+             and int(m.split(" cycle ")[1].split()[0]) in shown]
+    assert wrong, f"the scan-capture bench missed SI cut from the scan mux: {bad[:5]}"

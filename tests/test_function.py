@@ -4,8 +4,10 @@ Every simulation of this file starts on first use, side by side (conftest.Prefet
 import pytest
 
 from qs import paths
-from qs.cells import NAMES
+from qs.cells import GATES as NAMES
 from qs.signoff import function, spice
+
+CELL_FAMILY = "sabl"     # the SABL gates; the flip-flops have their own test files
 
 CORNERS = ["typ", "slow"]
 

@@ -5,9 +5,11 @@ import numpy as np
 import pytest
 
 from qs import paths
-from qs.cells import CELLS, NAMES
+from qs.cells import CELLS, GATES as NAMES
 from qs.signoff import spice
 from qs.views import liberty
+
+CELL_FAMILY = "sabl"     # the SABL gates; the flip-flops have their own test files
 
 CORNERS = list(spice.CORNERS)
 
@@ -56,8 +58,22 @@ def test_tables_complete(corner, cell):
             assert all(a < b for r in rows for a, b in zip(r, r[1:])), f"{pin}->{out} {kind} not rising with load"
     for p in [x for pair in c["inputs"] for x in pair] + [c["clock"]]:
         pin = g.find("pin", p)[0]
-        assert pin.attr("direction") == "input" and pin.attr("clock") is None
+        assert pin.attr("direction") == "input" and pin.attr("clock") == ("true" if p == c["clock"] else None)
         assert 0.0001 < float(pin.attr("capacitance")) < 0.05, f"{p} capacitance"
+    # the arc form: CLK -> output as two edge arcs (evaluation on the CLK rise, precharge on
+    # the CLK fall), so that STA keeps the outputs out of the clock network; a rail ->
+    # output arc combinational, positive_unate, rise only
+    for o in c["outputs"]:
+        for t in g.find("pin", o)[0].find("timing"):
+            form = (t.attr("timing_type"), t.attr("timing_sense"), sorted(x.kind for x in t.groups))
+            if t.attr("related_pin") == c["clock"]:
+                assert form in (("rising_edge", None, ["cell_rise", "rise_transition"]),
+                                ("falling_edge", None, ["cell_fall", "fall_transition"])), (o, form)
+            else:
+                assert form == ("combinational", "positive_unate", ["cell_rise", "rise_transition"]), (o, form)
+        types = [t.attr("timing_type") for t in g.find("pin", o)[0].find("timing")
+                 if t.attr("related_pin") == c["clock"]]
+        assert sorted(types) == ["falling_edge", "rising_edge"], (o, types)
     leaks = g.find("leakage_power")
     assert len(leaks) == 1 + len(liberty.minterms(cell))
     assert all(float(x.attr("value")) > 0 for x in leaks)

@@ -18,6 +18,8 @@ from qs import paths, unmet
 from qs.cells import CELLS
 from qs.signoff import function, memory, spice, wddl
 
+CELL_FAMILY = "sabl"     # the SABL gates; the flip-flops have their own test files
+
 CORNERS = memory.CORNERS
 _RESULTS = {}
 

@@ -14,9 +14,11 @@ import re
 import pytest
 
 from qs import paths
-from qs.cells import NAMES
+from qs.cells import GATES as NAMES
 from qs.signoff import memory, spice, wddl
 from qs.signoff import refigure as rf
+
+CELL_FAMILY = "sabl"     # the SABL gates; the flip-flops have their own test files
 
 CORNERS = rf.CORNERS
 SPECS = [(g, k) for g in NAMES + wddl.NAMES for k in CORNERS]

@@ -11,6 +11,8 @@ from qs.cells import CELLS
 from qs.signoff import icarus
 from qs.views import liberty, verilog
 
+CELL_FAMILY = "sabl"     # the SABL gates; the flip-flops have their own test files
+
 SPEC = re.compile(r"\((\w+) => (\w+)\) = \(([\d.]+), ([\d.]+)\);\s*//\s*"
                   r"(\w+)->(\w+) (\w+)\[(\d+)\]\[(\d+)\], (\w+)->(\w+) (\w+)\[(\d+)\]\[(\d+)\]")
 

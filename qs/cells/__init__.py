@@ -44,9 +44,37 @@ CELLS["qs_xor2_sw1_1"] = _switched("qs_xor2_sabl_1", "sw1")
 CELLS["qs_and2_sw2_1"] = _switched("qs_and2_sabl_1", "sw2")
 CELLS["qs_xor2_sw2_1"] = _switched("qs_xor2_sabl_1", "sw2")
 
+# Sense-amplifier flip-flops (family "saff"): master sense amplifier with PMOS
+# inputs capturing at the CLK fall, SABL slave evaluating at the CLK rise
+# (timing discipline: cdl/qs_saffr_1.cdl header).
+#   inputs : the dual-rail data pair; scan: (enable, (SI, SI_N)) or None
+#   reset  : the asynchronous active-low reset; it stores 0 (Q_N high)
+#   inner  : the master's inner nodes (sense amplifier) read at the start
+#            of evaluation by the energy bench
+SAFF_NODES = ("M", "MN", "A1", "A2", "T", "C1", "C2", "K1", "K2", "Z", "ZN", "X", "XN", "F")
+SAFF_PAIRS = (("M", "MN"), ("A1", "A2"), ("C1", "C2"), ("Z", "ZN"), ("X", "XN"), ("Q", "Q_N"))
+CELLS["qs_saffr_1"] = dict(
+    family="saff", form="saff",
+    inputs=[("D", "D_N")], scan=None, clock="CLK", reset="RESET_B",
+    outputs=("Q", "Q_N"), inner=("A1", "A2", "T"), nodes=SAFF_NODES, pairs=SAFF_PAIRS,
+)
+CELLS["qs_saffsc_1"] = dict(CELLS["qs_saffr_1"], scan=("SE", ("SI", "SI_N")))
+
 NAMES = list(CELLS)
+GATES = [n for n in NAMES if CELLS[n]["family"] == "sabl"]     # SABL gates
+FLOPS = [n for n in NAMES if CELLS[n]["family"] == "saff"]     # flip-flops
 
 
 def pins(name):
+    """Port order of the cell's CDL subckt (and of its LEF, Verilog and extraction)."""
     c = CELLS[name]
-    return [p for pair in c["inputs"] for p in pair] + [c["clock"], *c["outputs"], "VDD", "VSS"]
+    data = [p for pair in c["inputs"] for p in pair]
+    if c["family"] == "saff":
+        scan = [c["scan"][0], *c["scan"][1]] if c["scan"] else []
+        return data + scan + [c["clock"], c["reset"], *c["outputs"], "VDD", "VSS"]
+    return data + [c["clock"], *c["outputs"], "VDD", "VSS"]
+
+
+def input_pins(name):
+    """Every input pin of the cell (pins less outputs and supplies)."""
+    return [p for p in pins(name) if p not in CELLS[name]["outputs"] and p not in ("VDD", "VSS")]

@@ -98,10 +98,17 @@ class SliceCell:
         if e == "P_EDGE":
             return frame.P_EDGE
         tag, k = e
-        if tag != "pad_above" or row["type"] != "n":
+        if tag != "pad_above":
             raise ValueError(f"{self.name}: unknown row edge {e}")
+        if row["type"] == "p":          # a P row under another one: its top edge, devices grow down
+            return round(track_y(k) - draw.gate_pad_offset(), 3)
         widest = max(self.devs[t]["w"] for _, chain, _ in self._row_chains(row) for t in chain[1::2])
         return round(track_y(k) - draw.gate_pad_offset() - widest, 3)
+
+    @staticmethod
+    def pads_up(row):
+        """Gate contacts above the row: N rows, and P rows whose edge is ("pad_above", k)."""
+        return row["type"] == "n" or (isinstance(row["edge"], tuple) and row["edge"][0] == "pad_above")
 
     def _row_chains(self, row):
         return [(r, c, h) for r, c, h in self.chains() if r is row]
@@ -123,10 +130,11 @@ class SliceCell:
             xs = [self.x(h) for h in hs]
             widths = {t: self.devs[t]["w"] for t in chain[1::2]}
             pads = {}
+            up = self.pads_up(row)
             for t in chain[1::2]:
                 far = edge + sgn * widths[t]
-                side = min(edge, far) if p else max(edge, far)
-                pads[t] = track_y(frame.pad_track(side, not p))
+                side = max(edge, far) if up else min(edge, far)
+                pads[t] = track_y(frame.pad_track(side, up))
             terms = draw.mos_chain(cv, list(zip(["d", "g"] * len(chain), chain)), xs, widths, edge, p, pads,
                                    frame.STUB_BOUNDS)
             for h, (what, kind, x, y0, y1) in zip(hs, terms):
@@ -135,7 +143,8 @@ class SliceCell:
                 net = self.devs[what]["g"] if kind == "gate" else what
                 self.terms[(row["name"], h)] = (net, kind, y0, y1)
                 self._m1_note(net, x, y0, y1)
-                if kind == "diff" and net in SUPPLIES:
+                # rows next to their rail reach it directly; inner rows are wired
+                if kind == "diff" and net in SUPPLIES and row.get("rail", True):
                     self._to_rail(net, h, y0, y1)
             if p:
                 p_bottom = min(p_bottom, edge - max(widths.values()))
@@ -144,6 +153,9 @@ class SliceCell:
         draw.psd_cover(cv, p_span[0] - dh, p_span[1] + dh, p_bottom, frame.P_EDGE, (0, self.width))
         frame.draw_frame(cv, self.width, p_bottom)
         self._wire(self.spec["wiring"])
+        if self.spec.get("route"):
+            from qs.cells import route
+            self._wire(route.route(self, self.spec["route"]))
         for n in self.spec.get("labels", []):
             x, y = self._label_spot(n)
             draw.label(cv, "Metal1", n, x, y)
@@ -175,7 +187,7 @@ class SliceCell:
         hw1, hw2 = R["M1_a"] / 2, R["Mn_a"] / 2
         ph = draw.M1_PAD[1]                  # half height of a via's Metal1 pad
         spans = {}                           # (net, h) -> [y0, y1] of routed Metal1 on that column
-        self.vias = []                       # (net, h, k)
+        self.vias = getattr(self, "vias", [])    # (net, h, k), over every call
 
         def grow(net, h, y0, y1):
             s = spans.setdefault((net, h), [y0, y1])
@@ -228,6 +240,39 @@ class SliceCell:
                 _, _, k0, k1 = el
                 for x in self.spine_xs():
                     draw.pin(cv, "Metal2", net, x - hw2, track_y(k0) - hw2, x + hw2, track_y(k1) + hw2)
+            elif kind == "tap":
+                # Via1 at (h, k) on the terminal (row, h), its Metal1 stretched to the pad
+                _, _, (row, h), k = el
+                tnet, _, y0, y1 = self.terms[(row, h)]
+                assert tnet == net, f"tap of {net} on a {tnet} terminal"
+                draw.via1(cv, self.x(h), track_y(k))
+                self.vias.append((net, h, k))
+                ya, yb = min(y0, track_y(k) - ph), max(y1, track_y(k) + ph)
+                cv.box("Metal1.drawing", self.x(h) - hw1, ya, self.x(h) + hw1, yb)
+                self._m1_note(net, self.x(h), ya, yb)
+            elif kind == "via2":
+                _, _, h, k = el
+                draw.via2(cv, self.x(h), track_y(k))
+            elif kind == "m3":
+                _, _, k, h0, h1 = el
+                y = track_y(k)
+                cv.box("Metal3.drawing", self.x(min(h0, h1)), y - hw2, self.x(max(h0, h1)), y + hw2)
+            elif kind == "m3v":
+                _, _, h, k0, k1 = el
+                x = self.x(h)
+                cv.box("Metal3.drawing", x - hw2, track_y(min(k0, k1)) - hw2, x + hw2, track_y(max(k0, k1)) + hw2)
+            elif kind == "m3pin":
+                # a Metal3 pin on track k from column h0 to h1 (its vias come from the router)
+                _, _, k, h0, h1 = el
+                y = track_y(k)
+                draw.pin(cv, "Metal3", net, self.x(h0) - draw.M2_PAD[0], y - hw2, self.x(h1) + draw.M2_PAD[0], y + hw2)
+            elif kind == "clkstub":
+                # Metal2 on track k from the nearer CLK spine to column h
+                _, _, k, h = el
+                xa, xb = self.spine_xs()
+                xs = sorted((xa if self.x(h) < self.axis else xb, self.x(h)))
+                y = track_y(k)
+                cv.box("Metal2.drawing", xs[0] - hw2, y - hw2, xs[1] + hw2, y + hw2)
             elif kind == "pin":
                 _, _, k, hs, h0, h1 = el
                 y = track_y(k)

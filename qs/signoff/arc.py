@@ -5,7 +5,7 @@
 For every cell of the list at both corners, this bench measures every kind of
 figure the committed .lib states again from the extracted netlist and compares
 them: cell_rise / cell_fall, rise_ / fall_transition, rise_ / fall_power
-(internal), timing_sense and the set of arcs, each input pin's rise_ /
+(internal), timing_type / timing_sense and the set of arcs, each input pin's rise_ /
 fall_capacitance and capacitance, every leakage_power `when` state and
 cell_leakage_power. Tables are checked at three points: fastest slew and
 lightest load, the middle index of both axes, slowest slew and heaviest load
@@ -40,6 +40,9 @@ Conditions (those the .lib header states) and how this bench reproduces them
   are taken on whichever edge occurs (meas WHEN ... CROSS=1, not RISE/FALL)
   and filed under rise or fall by that direction, so a flipped sense or a
   swapped rise/fall table shows as a disagreement, not as a missing measure.
+  CLK arcs are edge arcs (the .lib's STA model): each table of a rising_edge
+  group must be an output edge the bench saw only on the CLK rise, of a
+  falling_edge group only on the CLK fall; a rail arc must be combinational.
 - Cycle: the rails of the state rise; CLK rises (evaluation, cell_rise); CLK
   falls with the rails still high (precharge, cell_fall); the rails fall. A
   rail trigger r: CLK and the other rails rise, then r. Phase k lasts OFFSET
@@ -136,7 +139,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from qs import paths
-from qs.cells import CELLS, NAMES
+from qs.cells import CELLS, GATES
 from qs.signoff import spice
 from qs.views import liberty
 
@@ -581,7 +584,7 @@ def workers(n_jobs, n=None):
     return max(1, min(MAX_PROCS, n, n_jobs))
 
 
-def measure(cells=NAMES, corners=tuple(spice.CORNERS), lib_dir=None, source="pex", n_workers=None):
+def measure(cells=GATES, corners=tuple(spice.CORNERS), lib_dir=None, source="pex", n_workers=None):
     """Every run of the bench -> {cell: {corner: dict(points, caps, leak, errors, seconds)}}."""
     jobs = []
     for corner in corners:
@@ -646,6 +649,41 @@ def senses(d):
             for k, v in seen.items()}
 
 
+def input_edges(d):
+    """{(related pin, output, output rises?): {input rises?}} of the measured edges."""
+    seen = {}
+    for pt in d["points"].values():
+        for r in pt["records"]:
+            seen.setdefault((r["pin"], r["out"], r["out_rise"]), set()).add(r["in_rise"])
+    return seen
+
+
+EDGE_TYPES = {"rising_edge": True, "falling_edge": False}     # timing_type -> the related pin rises?
+
+
+def form_failures(cell, out, t, sen, edges):
+    """A timing group's timing_type and timing_sense against the bench's edges. The clock's
+    arcs must be edge arcs (STA then keeps the outputs out of the clock network), each
+    table an output edge the bench saw only on that clock edge; a rail's arc must be
+    combinational with the measured sense."""
+    rel, kind, sense = t.attr("related_pin"), t.attr("timing_type"), t.attr("timing_sense")
+    where = f"{cell} {rel}->{out}"
+    if rel != CELLS[cell]["clock"]:
+        want = sen.get((rel, out))
+        return [] if (kind, sense) == ("combinational", want) else \
+            [f"{where}: timing_type {kind}, timing_sense {sense}; the bench's edges are combinational {want}"]
+    if kind not in EDGE_TYPES:
+        return [f"{where}: timing_type {kind}; the clock's arcs must be rising_edge / falling_edge"]
+    bad = []
+    for tab in t.groups:
+        if tab.kind in TIME_KINDS:
+            seen = edges.get((rel, out, tab.kind in ("cell_rise", "rise_transition")), set())
+            if seen != {EDGE_TYPES[kind]}:
+                got = sorted(f"{rel} {'rise' if x else 'fall'}" for x in seen)
+                bad.append(f"{where} {tab.kind}: timing_type {kind}; the bench sees this output edge on {got}")
+    return bad
+
+
 def caps(d):
     """{(pin, "rise_capacitance"|"fall_capacitance"|"capacitance"): pF}, worst over the cases."""
     out = {}
@@ -672,7 +710,7 @@ def compare(res, lib_path, cells=None):
             bad.append(f"{cell}: not in {Path(lib_path).name}")
             continue
         g = g[0]
-        ent, sen = entries(d), senses(d)
+        ent, sen, edges = entries(d), senses(d), input_edges(d)
         pts = {n: (i, j, s, l) for n, i, j, s, l in points(lib, cell)}
         lib_arcs, lib_inputs, cp = set(), set(), caps(d)
 
@@ -687,10 +725,7 @@ def compare(res, lib_path, cells=None):
                     arc = (rel, pin.args)
                     if grp_kind == "timing":
                         lib_arcs.add(arc)
-                        want = sen.get(arc)
-                        if t.attr("timing_sense") != want:
-                            bad.append(f"{cell} {rel}->{pin.args}: timing_sense {t.attr('timing_sense')}, "
-                                       f"the bench's edges are {want}")
+                        bad += form_failures(cell, pin.args, t, sen, edges)
                     for tab in t.groups:
                         if tab.kind not in kinds:
                             continue
@@ -789,7 +824,7 @@ def report(res, lib_paths, seconds, n_workers):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--cells", nargs="*", default=NAMES)
+    ap.add_argument("--cells", nargs="*", default=GATES)
     ap.add_argument("--corners", nargs="*", default=list(spice.CORNERS))
     ap.add_argument("--lib", default=None, help="folder of the .lib files (default lib/)")
     ap.add_argument("--source", default="pex", choices=("pex", "cdl"))

@@ -95,6 +95,26 @@ def node_cut(cell, net="n1"):
     return _save(ly, cell, f"{net}_cut")
 
 
+def pin_cut(cell, pin="SI"):
+    """Disconnect a Metal3 pin from the cell: remove every Via2 under the Metal3 shape that
+    carries its label (the pin's only way down to the devices, e.g. SI to the scan mux's
+    MPI4 gate). Found from the layout by label and shape."""
+    ly, top = _load(cell)
+    spots = [s.text.position() for s in top.shapes(_layer(ly, "Metal3.text")).each()
+             if s.is_text() and s.text.string == pin]
+    if not spots:
+        raise RuntimeError(f"{cell}: no Metal3 label {pin}")
+    metal = db.Region(top.shapes(_layer(ly, "Metal3.drawing"))).merged()
+    wire = db.Region([p for p in metal.each() if any(p.inside(x) for x in spots)])
+    vi = _layer(ly, "Via2.drawing")
+    cut = [s for s in top.shapes(vi).each() if wire.interacting(db.Region(s.bbox())).count()]
+    if not cut:
+        raise RuntimeError(f"{cell}: no Via2 under the {pin} pin")
+    for s in cut:
+        top.shapes(vi).erase(s)
+    return _save(ly, cell, f"{pin}_cut")
+
+
 def devices_deleted(cell, runs, tag):
     """Delete devices from a copy: for each run (adjacent devices of one chain of the PMOS
     row R4) its Activ, GatPoly and contacts, gates and the diffusions either side; the
@@ -389,9 +409,9 @@ def _children(text, span, head):
     return out
 
 
-def _lib_group(text, cell, pin=None, kind=None, related=None):
+def _lib_group(text, cell, pin=None, kind=None, related=None, table=None):
     """Span of cell, of one of its pins, or of the timing / internal_power group of a pin with
-    `related` as related_pin."""
+    `related` as related_pin (and holding `table`, e.g. cell_fall: CLK has two timing groups)."""
     (span,) = [s for s in _children(text, _block(text, text.index("library (")), f"cell ({cell})")]
     if pin is None:
         return span
@@ -399,7 +419,7 @@ def _lib_group(text, cell, pin=None, kind=None, related=None):
     if kind is None:
         return span
     for s in _children(text, span, f"{kind} ()"):
-        if f'related_pin : "{related}";' in text[s[0]:s[1]]:
+        if f'related_pin : "{related}";' in text[s[0]:s[1]] and (table is None or _children(text, s, f"{table} (")):
             return s
     raise ValueError(f"{cell}: no {kind} group {related} -> {pin}")
 
@@ -420,8 +440,7 @@ def _write_copy(text, lib_path, cell, tag):
 def liberty_tables_swapped(lib_path, cell, out, related, a="cell_rise", b="cell_fall", kind="timing"):
     """A copy of a Liberty file with the values of tables `a` and `b` of one arc exchanged."""
     text = Path(lib_path).read_text()
-    g = _lib_group(text, cell, out, kind, related)
-    (a0, a1), (b0, b1) = _table_values(text, g, a), _table_values(text, g, b)
+    (a0, a1), (b0, b1) = (_table_values(text, _lib_group(text, cell, out, kind, related, t), t) for t in (a, b))
     va, vb = text[a0:a1], text[b0:b1]
     if va == vb:
         raise ValueError("the two tables are equal: swapping them changes nothing")
@@ -443,11 +462,24 @@ def liberty_sense_flipped(lib_path, cell, out, related):
     return _write_copy(text[:g0] + body + text[g1:], lib_path, cell, f"sense_flipped_{related}_{out}")
 
 
+def liberty_clock_arcs_combinational(lib_path, cells, where):
+    """A copy (in build/damage/<where>/) with the CLK edge arcs (rising_edge, falling_edge)
+    of `cells` written as combinational positive_unate arcs, the form through which STA
+    carries the clock."""
+    import re
+    text = Path(lib_path).read_text()
+    for cell in cells:
+        c0, c1 = _lib_group(text, cell)
+        body = re.sub(r"timing_type : (rising|falling)_edge;",
+                      "timing_sense : positive_unate;\n        timing_type : combinational;", text[c0:c1])
+        text = text[:c0] + body + text[c1:]
+    return _write_copy(text, lib_path, where, "clock_arcs_combinational")
+
+
 def liberty_table_set(lib_path, cell, out, related, table, rows, kind="timing", tag=None):
     """A copy with the values of one table replaced by `rows` (lists of floats)."""
     text = Path(lib_path).read_text()
-    g = _lib_group(text, cell, out, kind, related)
-    v0, v1 = _table_values(text, g, table)
+    v0, v1 = _table_values(text, _lib_group(text, cell, out, kind, related, table), table)
     ind = " " * 10
     body = " \\\n" + ", \\\n".join(f'{ind}"' + ", ".join(f"{x:.9g}" for x in r) + '"' for r in rows) + " \\\n" + ind
     return _write_copy(text[:v0] + body + text[v1:], lib_path, cell, tag or f"{table}_set_{related}_{out}")
@@ -458,7 +490,7 @@ def liberty_entry_set(lib_path, cell, out, related, table, i, j, value, kind="ti
     from qs.views import liberty
     lib = liberty.read(lib_path)
     g = lib.find("cell", cell)[0].find("pin", out)[0]
-    grp = next(t for t in g.find(kind) if t.attr("related_pin") == related)
+    grp = next(t for t in g.find(kind) if t.attr("related_pin") == related and t.find(table))
     rows = liberty.values(grp.find(table)[0])
     rows[i][j] = value
     return liberty_table_set(lib_path, cell, out, related, table, rows, kind,

@@ -62,7 +62,7 @@ from pathlib import Path
 import numpy as np
 
 from qs import paths
-from qs.cells import CELLS, NAMES
+from qs.cells import CELLS, GATES
 from qs.signoff import function as fn
 from qs.signoff import spice, wddl
 
@@ -168,7 +168,7 @@ def netlist_nodes(path, gate):
 def area(gate):
     """(width, height) um of our cell from its GDS boundary (qs.report), None without a GDS;
     for a WDDL gate (None, None) and the sum of its kit cells' LEF areas."""
-    if gate in wddl.GATES:
+    if gate in wddl.NAMES:
         return None, None, wddl.area(gate)
     from qs import report
     try:
@@ -397,13 +397,13 @@ def gate_order():
     """Each plain gate, then its switched forms, then its kit WDDL counterpart; then any
     gate without a plain gate."""
     order = []
-    for c in NAMES:
+    for c in GATES:
         if CELLS[c]["form"] != "plain":
             continue
         order.append(c)
-        order += [s for s in NAMES if CELLS[s].get("plain") == c]
+        order += [s for s in GATES if CELLS[s].get("plain") == c]
         order += [g for g in wddl.NAMES if wddl.GATES[g]["counterpart"] == c]
-    return order + [g for g in NAMES + wddl.NAMES if g not in order]
+    return order + [g for g in GATES + wddl.NAMES if g not in order]
 
 
 def energy_total(res):
@@ -487,7 +487,7 @@ def write_report(res=None, path=REPORT, store=None):
                 lines += [f"{kind.replace('_', ' ')}:", ""] + [f"- {x}" for x in r[kind][:10]] + [""]
     Path(path).write_text("\n".join(lines))
     if Path(path) == REPORT:
-        for g in NAMES:
+        for g in GATES:
             if CELLS[g]["form"] == "plain":
                 plot_forms(g, results)
     return Path(path)
@@ -500,7 +500,7 @@ def plot_forms(plain, results, out_dir=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    gates = [plain] + [s for s in NAMES if CELLS[s].get("plain") == plain]
+    gates = [plain] + [s for s in GATES if CELLS[s].get("plain") == plain]
     by = {(r["gate"], r["corner"]): r for r in results}
     if not all((g, k) in by for g in gates for k in CORNERS):
         return None
@@ -547,12 +547,12 @@ def main(argv=None):
                     help="our cells' netlists (cdl: results and report under build/memory/cdl/)")
     ap.add_argument("--corners", nargs="*", default=CORNERS)
     a = ap.parse_args(argv)
-    gates = a.gates or NAMES + wddl.NAMES
+    gates = a.gates or GATES + wddl.NAMES
     store = paths.build("memory", "cdl") if a.source == "cdl" else None
     report = store / "memory_effect.md" if store else REPORT
     specs = []
     for g in gates:
-        net = wddl.netlist(g) if g in wddl.GATES else spice.netlist(g, a.source)
+        net = wddl.netlist(g) if g in wddl.NAMES else spice.netlist(g, a.source)
         if not Path(net).is_file():
             print(f"{g}: no netlist {net}, skipped")
             continue

@@ -122,7 +122,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from qs import paths
-from qs.cells import CELLS, NAMES
+from qs.cells import CELLS, GATES
 from qs.signoff import function, memory, spice, wddl
 
 # ---- conditions: the report's, read from the modules that state them ---------------------------
@@ -177,7 +177,7 @@ def describe(gate):
 def gate_netlist(gate):
     """The netlist the memory bench measured: build/pex for our cells, the composed WDDL
     subcircuit (kit cells extracted only if missing) for the WDDL gates."""
-    return wddl.netlist(gate, extract=False) if gate in wddl.GATES else spice.pex_netlist(gate)
+    return wddl.netlist(gate, extract=False) if gate in wddl.NAMES else spice.pex_netlist(gate)
 
 
 def input_values(gate):
@@ -708,7 +708,7 @@ def write_report(results, checks, pair_checks=(), path=REPORT):
 
 
 def gates():
-    return NAMES + wddl.NAMES
+    return GATES + wddl.NAMES
 
 
 def documents():

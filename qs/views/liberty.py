@@ -3,16 +3,21 @@
     python3 -m qs.views.liberty [--source pex|cdl] [--out DIR] [--workers N]   # -> lib/quiet_slice_<corner>.lib
 
 How an SABL gate is modelled (also stated in each .lib header):
-  * STA sees a combinational gate: CLK has no `clock` attribute, so OpenSTA
-    carries arrivals through it like through any other input.
-  * CLK -> Y, Y_N: positive_unate. cell_rise = evaluation with the input rails
-    already waiting (high HOLD_IN before CLK rises); cell_fall = precharge (CLK falls).
-  * rail -> every output the rail can raise: positive_unate, rise tables only.
-    The rail arrives last, after CLK is high, as in a cascaded SABL chain; a
-    rail times an output in the states where the DPDN waits for it (switch
-    level on the schematic: without it the other rails do not conduct). An
-    output never falls because a rail falls (it falls on precharge, timed by
-    the CLK arc), so no fall tables.
+  * For STA, CLK is a clock pin (`clock : true`) and its arcs are edge arcs
+    (timing_groups): OpenSTA starts paths at them, as at a flip-flop, and
+    ends the clock network at CLK, so no gate output is a clock net (through
+    a combinational CLK arc the clock would reach every output and every
+    data pin they drive). Data arrive through the rail arcs.
+  * CLK -> Y, Y_N: rising_edge, cell_rise = evaluation with the input rails
+    already waiting (high HOLD_IN before CLK rises); falling_edge, cell_fall =
+    precharge (CLK falls). The precharge path is what a flip-flop capturing at
+    the CLK fall needs for its hold check.
+  * rail -> every output the rail can raise: combinational, positive_unate,
+    rise tables only. The rail arrives last, after CLK is high, as in a
+    cascaded SABL chain; a rail times an output in the states where the DPDN
+    waits for it (switch level on the schematic: without it the other rails
+    do not conduct). An output never falls because a rail falls (it falls on
+    precharge, timed by the CLK arc), so no fall tables.
   * Every measured edge follows at least one full cycle (evaluation and
     precharge) of every input state: the input sequence is a walk through all
     (previous state, state, trigger) triples. Each table entry is the worst
@@ -26,6 +31,10 @@ How an SABL gate is modelled (also stated in each .lib header):
     and falling first and last.
   * Leakage: the settled end of a transient per state: precharge (CLK and
     rails low) and each evaluated input state (CLK high, output latched).
+The flip-flops (qs_saff*) are characterised by qs.views.liberty_flop and written after
+the gates (write_all, lib_text): capture at the CLK fall (setup/hold_falling), launch at
+the CLK rise (rising_edge: Q or Q_N rises), precharge at the CLK fall (falling_edge);
+its docstring gives the model and the searches.
 Runs: one ngspice process per cell, corner and slew walks the input sequence
 at each load in turn (the pin capacitances have a walk of their own). Every
 input edge of a run has that slew; phases last only as long as the edges need,
@@ -44,7 +53,7 @@ from pathlib import Path
 import numpy as np
 
 from qs import paths
-from qs.cells import CELLS, NAMES
+from qs.cells import CELLS, FLOPS, GATES
 from qs.signoff import spice
 
 # Table axes: subsets of the kit's sg13g2_stdcell index_1/index_2 (x1 cells).
@@ -167,6 +176,17 @@ def triggers(cell, m):
 def directions(cell, pin):
     """Output edges an arc from `pin` has: rise and fall from CLK, rise only from a rail."""
     return (True, False) if pin == CELLS[cell]["clock"] else (True,)
+
+
+def timing_groups(cell, pin):
+    """[(timing_type, output edges)] of the Liberty timing groups of an arc from `pin`. CLK's
+    arcs are edge arcs, the evaluation (output rise) on the CLK rise and the precharge
+    (output fall) on the CLK fall: STA starts paths at them and keeps the outputs out of
+    the clock network (through a combinational arc the clock would reach every output).
+    A rail's arc is combinational, positive_unate."""
+    if pin == CELLS[cell]["clock"]:
+        return [("rising_edge" if rise else "falling_edge", (rise,)) for rise in directions(cell, pin)]
+    return [("combinational", directions(cell, pin))]
 
 
 def arcs(cell):
@@ -555,7 +575,7 @@ def collect(cell, runs, cap_runs):
     return tables, caps
 
 
-def characterise_all(corners, source="pex", cells=NAMES, workers=None):
+def characterise_all(corners, source="pex", cells=GATES, workers=None):
     """{corner: {cell: dict(tables, caps, leak)}}; one process pool for every run."""
     nets = {}
     for cell in cells:
@@ -590,7 +610,7 @@ def characterise_all(corners, source="pex", cells=NAMES, workers=None):
     return out
 
 
-def characterise(corner, source="pex", cells=NAMES, workers=None):
+def characterise(corner, source="pex", cells=GATES, workers=None):
     """{cell: dict(tables, caps, leak)} at one corner."""
     return characterise_all((corner,), source, cells, workers)[corner]
 
@@ -636,20 +656,44 @@ HEADER_NOTE = """\
   Generated by qs.views.liberty (python3 -m qs.views.liberty); do not edit.
   Characterised with ngspice on {netlist} netlists, corner {corner}.
 
-  SABL modelling: each cell is a combinational gate for STA (CLK has no
-  clock attribute, so arrivals propagate through it).
-    CLK -> Y, Y_N   positive_unate; cell_rise = evaluation with the input
-                    rails already high, cell_fall = precharge (CLK falls).
-    rail -> output  positive_unate, rise tables only, for each output the
-                    rail can raise, in the states whose DPDN waits for it:
-                    the rail arrives last, after CLK rose (cascaded SABL).
-                    Outputs fall only on precharge.
+  SABL gates for STA: CLK is a clock pin and its arcs are edge arcs, so STA
+  starts paths at them (OpenSTA calls the gate a flip-flop) and the clock
+  network ends at CLK: no gate output is a clock net. Data arrive through
+  the rail arcs.
+    CLK -> Y, Y_N   rising_edge: cell_rise = evaluation with the input rails
+                    already high; falling_edge: cell_fall = precharge (the
+                    path a flip-flop capturing at the CLK fall holds on).
+    rail -> output  combinational, positive_unate, rise tables only, for
+                    each output the rail can raise, in the states whose
+                    DPDN waits for it: the rail arrives last, after CLK
+                    rose (cascaded SABL). Outputs fall only on precharge.
   Every measured edge follows a full cycle of every input state; tables hold
   the worst value over the input states giving the arc and the states before.
   internal_power = supply energy of the edge minus C*V^2 on a rising output.
   Pin capacitance: worst charge/VDD at input slew {mid_slew} ns, each rail
   moving alone, before and after CLK, with the other inputs' rails low and high.
   Leakage per state: precharge, and each evaluated input state.
+
+  Flip-flops (qs_saff*, qs.views.liberty_flop): capture at the CLK FALL,
+  launch at the CLK RISE, outputs back to 0 after the CLK fall.
+    ff (IQ, IQN)    clocked_on "!CLK", clear "!RESET_B"; Q : "IQ", Q_N : "IQN"
+                    (STA times them as register outputs launched by CLK; they
+                    return to 0 in precharge: the falling_edge arcs).
+    CLK -> Q, Q_N   rising_edge: cell_rise = the evaluation showing the value
+                    captured; falling_edge: cell_fall = precharge.
+    RESET_B         clear arcs (Q falls, Q_N rises while the slave shows 1),
+                    recovery/removal_falling against CLK, min_pulse_width_low.
+    data pins       setup_falling / hold_falling against CLK: rise_constraint
+                    = the pin rising, fall_constraint = the pin falling;
+                    index_1 the pin's slew, index_2 CLK's. Each figure is the
+                    smallest passing offset of a bisection: a pass is the
+                    value shown at the next evaluation, outputs within 10 %
+                    of their rails, after the previous capture that leaves a
+                    missing rail showing the other value (worst case).
+    CLK             clock; min_pulse_width_high/low: shortest phases with the
+                    value shown and the next capture right.
+  Flip-flop leakage: RESET_B held low draws a static current (the reset
+  fights the master): its own when states.
 """
 
 
@@ -684,13 +728,15 @@ def cell_text(cell, data):
                  f"      max_capacitance : {num(LOADS[-1])};\n")
         my = [(pin, ms) for pin, oo, ms in arcs(cell) if oo == o]
         for pin, _ in my:
-            s.append(f'      timing () {{\n        related_pin : "{pin}";\n'
-                     "        timing_sense : positive_unate;\n        timing_type : combinational;\n")
-            for rise in directions(cell, pin):
-                d = ("rise", "fall")[not rise]
-                s.append(table(f"cell_{d}", "delay_template", t[(pin, o, rise, "delay")]))
-                s.append(table(f"{d}_transition", "delay_template", t[(pin, o, rise, "trans")]))
-            s.append("      }\n")
+            for kind, rises in timing_groups(cell, pin):
+                sense = "        timing_sense : positive_unate;\n" if kind == "combinational" else ""
+                s.append(f'      timing () {{\n        related_pin : "{pin}";\n{sense}'
+                         f"        timing_type : {kind};\n")
+                for rise in rises:
+                    d = ("rise", "fall")[not rise]
+                    s.append(table(f"cell_{d}", "delay_template", t[(pin, o, rise, "delay")]))
+                    s.append(table(f"{d}_transition", "delay_template", t[(pin, o, rise, "trans")]))
+                s.append("      }\n")
         for pin, _ in my:
             s.append(f'      internal_power () {{\n        related_pin : "{pin}";\n')
             for rise in directions(cell, pin):
@@ -700,7 +746,8 @@ def cell_text(cell, data):
         s.append("    }\n")
     for pin in rails(cell) + [clk]:
         r, f = data["caps"][(pin, True)], data["caps"][(pin, False)]
-        s.append(f"    pin ({pin}) {{\n      direction : input;\n      capacitance : {num((r + f) / 2)};\n"
+        is_clock = "      clock : true;\n" if pin == clk else ""
+        s.append(f"    pin ({pin}) {{\n      direction : input;\n{is_clock}      capacitance : {num((r + f) / 2)};\n"
                  f"      rise_capacitance : {num(r)};\n      fall_capacitance : {num(f)};\n"
                  f"      max_transition : {num(SLEWS[-1])};\n    }}\n")
     s.append("  }\n")
@@ -708,6 +755,7 @@ def cell_text(cell, data):
 
 
 def lib_text(corner, chars, source):
+    from qs.views import liberty_flop       # it imports this module
     c = spice.CORNERS[corner]
     name = lib_name(corner)
     idx = f'    index_1 ("{", ".join(num(x) for x in SLEWS)}");\n    index_2 ("{", ".join(num(x) for x in LOADS)}");\n'
@@ -732,15 +780,23 @@ def lib_text(corner, chars, source):
             "    variable_2 : total_output_net_capacitance;\n" + idx + "  }\n"
             "  power_lut_template (energy_template) {\n    variable_1 : input_transition_time;\n"
             "    variable_2 : total_output_net_capacitance;\n" + idx + "  }\n"
-            + "".join(cell_text(cell, chars[cell]) for cell in chars) + "}\n")
+            + liberty_flop.template_text()
+            + "".join((cell_text if cell in GATES else liberty_flop.cell_text)(cell, chars[cell]) for cell in chars)
+            + "}\n")
 
 
-def write(corner, source="pex", out_dir=None, cells=NAMES, workers=None):
+def write(corner, source="pex", out_dir=None, cells=GATES, workers=None):
     return _write({corner: characterise(corner, source, cells, workers)}, source, out_dir)[0]
 
 
 def write_all(source="pex", out_dir=None, workers=None):
-    return _write(characterise_all(tuple(spice.CORNERS), source, NAMES, workers), source, out_dir)
+    """Both corners: the gates, then the flip-flops (qs.views.liberty_flop)."""
+    from qs.views import liberty_flop       # it imports this module
+    corners = tuple(spice.CORNERS)
+    chars = characterise_all(corners, source, GATES, workers)
+    for corner, flops in liberty_flop.characterise_all(corners, source, FLOPS, workers).items():
+        chars[corner].update(flops)
+    return _write(chars, source, out_dir)
 
 
 def _write(chars, source, out_dir):

@@ -2,19 +2,32 @@
 
     python3 -m qs.views.verilog [--out DIR]     # -> verilog/<cell>.v
 
-Behaviour: each output is CLK AND the sum of the rail minterms after which it
+Gates. Behaviour: each output is CLK AND the sum of the rail minterms after which it
 rises (qs.views.liberty.function), so both rails low keeps both outputs low,
 as in the cell. Specify path delays are the typical library's table values at
 slew index SLEW_I, load index LOAD_I (a fast edge and a light load, close to
 the conditions of a cell driving a few others). Rails have no fall tables in
 the library (outputs fall on precharge only), so a rail path's fall delay is
 the CLK precharge value. Every specify line says which table value it holds.
+
+Flip-flops (family "saff"), as the timing discipline of cdl/qs_saffr_1.cdl says:
+the master captures the data pair (the scan pair while SE is high) at the CLK
+fall, a pair with both rails equal captures x; RESET_B low clears it at once.
+The slave shows the master from the CLK rise on; Q = CLK & slave and
+Q_N = CLK & !slave, so both are 0 while CLK is low and RESET_B low during CLK
+high turns them to Q = 0, Q_N = 1 at once. Specify values come from the
+flip-flop's Liberty timing groups, each found by (pin, related pin,
+timing_type, table), the pulse widths from the pins' min_pulse_width_high/low:
+delays at slew index SLEW_I and load index LOAD_I, checks at the pin and CLK
+slews nearest SLEWS[SLEW_I] (their tables have axes of their own). The timing
+checks are hidden from Icarus (`__ICARUS__`), which does not apply them and
+warns; simulators that do apply them see them.
 """
 import argparse
 from pathlib import Path
 
 from qs import paths
-from qs.cells import CELLS, NAMES, pins
+from qs.cells import CELLS, FLOPS, GATES, input_pins, pins
 from qs.views import liberty
 
 SLEW_I, LOAD_I = 1, 1
@@ -55,14 +68,135 @@ def text(cell, lib):
     return "\n".join(s)
 
 
+# ---- flip-flops ------------------------------------------------------------------------------
+RESET_TIMING = "clear"      # timing_type of the RESET_B -> Q and RESET_B -> Q_N arcs
+
+
+def flop_in_library(lib, cell):
+    """True when the library has the flip-flop's cell group (its models can be written)."""
+    return bool(lib.find("cell", cell))
+
+
+def flop_group(lib, cell, pin, related, timing_type, table):
+    """The `table` group in the timing group (related_pin, timing_type) of `pin`; KeyError
+    naming what is missing (the flip-flop groups are written by qs.views.liberty)."""
+    found = lib.find("cell", cell)
+    if not found or not found[0].find("ff"):
+        raise KeyError(f"{cell}: no cell with an ff group in the Liberty file")
+    pin_groups = found[0].find("pin", pin)
+    for t in pin_groups[0].find("timing") if pin_groups else []:
+        if t.attr("related_pin") == related and t.attr("timing_type") == timing_type and t.find(table):
+            return t.find(table)[0]
+    raise KeyError(f"{cell}: no {table} in a {timing_type} timing group {related} -> {pin}")
+
+
+def flop_table(lib, cell, pin, related, timing_type, table):
+    """Rows of one flip-flop table (see flop_group)."""
+    return liberty.values(flop_group(lib, cell, pin, related, timing_type, table))
+
+
+def flop_attr(lib, cell, pin, attr):
+    """A simple attribute of a flip-flop pin (min_pulse_width_high, ...) as a float."""
+    found = lib.find("cell", cell)
+    value = found[0].find("pin", pin)[0].attr(attr) if found and found[0].find("pin", pin) else None
+    if value is None:
+        raise KeyError(f"{cell}: no {attr} on pin {pin}")
+    return float(value)
+
+
+def nearest(group, axis, value):
+    """Index of the entry of the group's axis (index_1, index_2) nearest to `value`."""
+    xs = liberty.numbers(group.attr(axis))
+    return min(range(len(xs)), key=lambda i: abs(xs[i] - value))
+
+
+def flop_specify(cell, lib):
+    """[(specify statement with {} for its values, [(value, reference text)])] in order.
+
+    Delays: entry [SLEW_I][LOAD_I]. Checks (axes: constrained pin slew, CLK slew): the entry
+    whose slews are nearest SLEWS[SLEW_I] on both axes (a fast edge, as for the delays)."""
+    c = CELLS[cell]
+    clk, rst = c["clock"], c["reset"]
+    q, q_n = c["outputs"]
+
+    def delay(pin, related, timing_type, table):
+        rows = flop_table(lib, cell, pin, related, timing_type, table)
+        return rows[SLEW_I][LOAD_I], f"{related}->{pin} {timing_type} {table}[{SLEW_I}][{LOAD_I}]"
+
+    def check(pin, timing_type, table):
+        g = flop_group(lib, cell, pin, clk, timing_type, table)
+        i, j = (nearest(g, axis, liberty.SLEWS[SLEW_I]) for axis in ("index_1", "index_2"))
+        return liberty.values(g)[i][j], f"{clk}->{pin} {timing_type} {table}[{i}][{j}]"
+
+    def attr(pin, name):
+        return flop_attr(lib, cell, pin, name), f"{pin} {name}"
+
+    lines = [(f"({clk} => {o}) = ({{}}, {{}});", [delay(o, clk, "rising_edge", "cell_rise"),
+                                                delay(o, clk, "falling_edge", "cell_fall")]) for o in (q, q_n)]
+    lines += [(f"({rst} => {q}) = {{}};", [delay(q, rst, RESET_TIMING, "cell_fall")]),
+              (f"({rst} => {q_n}) = {{}};", [delay(q_n, rst, RESET_TIMING, "cell_rise")])]
+    for pin in [p for p in input_pins(cell) if p not in (clk, rst)]:
+        for edge, table in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
+            lines.append((f"$setuphold(negedge {clk}, {edge} {pin}, {{}}, {{}});",
+                          [check(pin, "setup_falling", table), check(pin, "hold_falling", table)]))
+    lines.append((f"$recrem(posedge {rst}, negedge {clk}, {{}}, {{}});",
+                  [check(rst, "recovery_falling", "rise_constraint"), check(rst, "removal_falling", "rise_constraint")]))
+    lines += [(f"$width(posedge {clk}, {{}});", [attr(clk, "min_pulse_width_high")]),
+              (f"$width(negedge {clk}, {{}});", [attr(clk, "min_pulse_width_low")]),
+              (f"$width(negedge {rst}, {{}});", [attr(rst, "min_pulse_width_low")])]
+    return lines
+
+
+def flop_text(cell, lib):
+    c = CELLS[cell]
+    clk, rst = c["clock"], c["reset"]
+    q, q_n = c["outputs"]
+    ports = [p for p in pins(cell) if p not in ("VDD", "VSS")]
+    ((d, d_n),) = c["inputs"]
+    s = ["// Generated by qs.views.verilog from qs.cells and "
+         f"{liberty.lib_path(CORNER).name}; do not edit.",
+         "`timescale 1ns/1ps",
+         f"module {cell} ({', '.join(ports)});",
+         f"  input {', '.join(p for p in ports if p not in c['outputs'])};",
+         f"  output {q}, {q_n};",
+         "  reg master, slave;"]
+    if c["scan"]:
+        se, (si, si_n) = c["scan"]
+        s += [f"  wire d = {se} ? {si} : {d};      // scan mux: {se} high selects {si}, {si_n}",
+              f"  wire d_n = {se} ? {si_n} : {d_n};"]
+        d, d_n = "d", "d_n"
+    s += [f"  // master: captures at the {clk} fall (both rails equal: no value, x); {rst} low clears it",
+          f"  always @(negedge {clk} or negedge {rst})",
+          f"    if (!{rst}) master <= 1'b0;",
+          f"    else master <= ({d} ^ {d_n}) ? {d} : 1'bx;",
+          f"  // slave: follows the master while {clk} is low, so from the {clk} rise it holds the",
+          f"  // value captured at the fall before; {rst} low clears it (during {clk} high: at once)",
+          "  always @*",
+          f"    if (!{rst}) slave = 1'b0;",
+          f"    else if (!{clk}) slave = master;",
+          f"  assign {q} = {clk} & slave;      // both outputs 0 while {clk} is low (precharge)",
+          f"  assign {q_n} = {clk} & !slave;",
+          "  specify",
+          f"    // Liberty values; delays [slew {liberty.SLEWS[SLEW_I]} ns][load {liberty.LOADS[LOAD_I]} pF], "
+          f"checks [pin slew][{clk} slew] nearest {liberty.SLEWS[SLEW_I]} ns"]
+    lines = [f"    {stmt.format(*(ns(v) for v, _ in vals))}  // {', '.join(ref for _, ref in vals)}"
+             for stmt, vals in flop_specify(cell, lib)]
+    s += [ln for ln in lines if not ln.startswith("    $")]
+    s.append("`ifndef __ICARUS__  // Icarus does not apply timing checks (it warns); other simulators do")
+    s += [ln for ln in lines if ln.startswith("    $")]
+    s += ["`endif", "  endspecify", "endmodule", ""]
+    return "\n".join(s)
+
+
 def write_all(out_dir=None, lib_dir=None):
+    """Models of every gate and of every flip-flop the typical library holds."""
     lib = liberty.read(liberty.lib_path(CORNER, lib_dir))
     out_dir = Path(out_dir or paths.VERILOG)
     out_dir.mkdir(parents=True, exist_ok=True)
     res = []
-    for cell in NAMES:
+    for cell in GATES + [f for f in FLOPS if flop_in_library(lib, f)]:
         p = out_dir / f"{cell}.v"
-        p.write_text(text(cell, lib))
+        p.write_text((flop_text if cell in FLOPS else text)(cell, lib))
         res.append(p)
     return res
 

@@ -149,24 +149,39 @@ The plain gates share one template, `qs/cells/sabl.py` (14 sites, 6.72 x 7.56 um
 
 `lib/quiet_slice_typ_1p20V_25C.lib` and `lib/quiet_slice_slow_1p08V_125C.lib`
 are characterised from the extracted netlist (5 slews x 5 loads, the kit's
-axes). To STA an SABL gate is combinational: CLK carries no `clock`
-attribute, so a path from a flip-flop runs through it. CLK -> Y / Y_N are
-positive-unate arcs (rise = evaluation with the rails waiting, fall =
-precharge); each data rail -> the outputs it can raise is a positive-unate
-rise arc (the rail arriving last, as in a cascaded SABL chain; only in the
-states whose DPDN waits for that rail). Every measured edge follows a full
-cycle of every input state and each table entry is the worst over the states
-before it; the transient step is refined on the edges (a re-run of the
-lightest point with ten times finer steps agrees within 2 %, a test). Details
-at the top of `qs/views/liberty.py`. `verilog/` models take their `specify`
-delays from the typical file. Parallel ngspice runs: `QS_WORKERS` (default:
-one per core).
+axes). An SABL gate's CLK -> Y / Y_N arcs hold the evaluation with the rails
+waiting (cell_rise) and the precharge (cell_fall); each data rail -> the
+outputs it can raise is a positive-unate rise arc (the rail arriving last,
+as in a cascaded SABL chain; only in the states whose DPDN waits for that
+rail). Every measured edge follows a full cycle of every input state and
+each table entry is the worst over the states before it; the transient step
+is refined on the edges (a re-run of the lightest point with ten times finer
+steps agrees within 2 %, a test). Details at the top of
+`qs/views/liberty.py`. `verilog/` models take their `specify` delays from the
+typical file. Parallel ngspice runs: `QS_WORKERS` (default: one per core).
+
+The STA model: a gate's CLK is a clock pin and its CLK arcs are edge arcs,
+`rising_edge` (evaluation) and `falling_edge` (precharge); the rail arcs are
+combinational, so a path from a flip-flop runs through the gates. Through
+combinational CLK arcs OpenSTA would carry the clock to every gate output
+and every data pin they drive; with edge arcs the clock network ends at the
+CLK pins, and OpenSTA starts paths at a gate's CLK edges (calling the gate a
+flip-flop). `python3 -m qs.signoff.sta` (the test step `sta`) times a block
+of our cells alone at typ and slow: our flip-flop -> AND2 -> XOR2 -> our
+flip-flop, one clock CLK of 10 ns. Setup and hold are checked at the
+capturing flip-flop's D / D_N against the CLK fall: setup on the path from
+the launching flip-flop (Q rises after the CLK rise) through both gates'
+rail arcs, hold on the last gate's precharge (its outputs fall after the CLK
+fall the flip-flop captures at). OpenSTA's clock network there holds the
+four CLK pins and nothing else (a copy of the library with combinational
+CLK arcs fails that test).
 
 Every entry type of both files is measured again by an independent bench
 (`python3 -m qs.signoff.arc`, its own decks and measurements; the test step
 `arc`): cell_rise / cell_fall, rise / fall transitions, internal rise / fall
-energy, timing_sense and the set of arcs (found by simulation: a rail times an
-output only where the output waits for it), every input pin's rise / fall
+energy, timing_type (each CLK table on the CLK edge the output moves on) and
+timing_sense, the set of arcs (found by simulation: a rail times an output
+only where the output waits for it), every input pin's rise / fall
 capacitance and every `when` leakage state, at the fastest slew and lightest
 load, the middle and the slowest slew and heaviest load. Worst over previous
 states and states by an explicit loop (one instance of the cell per previous
