@@ -45,7 +45,7 @@
 *   instead left 1.2 % NED: the charge coupled into RESET_B differs).
 * Scan mux: the master's tail feeds either the D pair (MPSD on while
 *   SE is low) or the SI pair (MPSS on while SE is high, SE_N from the
-*   inverter MPE/MNE). SI/SI_N are dual-rail in the gates' convention:
+*   inverter MPEA/B, MNEA/B). SI/SI_N are dual-rail in the gates' convention:
 *   Q/Q_N of the previous cell of the chain drive them. A single-rail SI
 *   (SI_N from an inverter) toggles one node of this cell with the
 *   neighbour's data in functional mode; with both rails exactly one of
@@ -65,8 +65,11 @@ MPI1 A1 D_N TD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
 MPI2 A2 D TD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
 MPI3 A1 SI_N TS VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
 MPI4 A2 SI TS VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
-MPE SE_N SE VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
-MNE SE_N SE VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+* SE inverter, each device in two halves (one at each end of its row)
+MPEA SE_N SE VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MPEB SE_N SE VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MNEA SE_N SE VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MNEB SE_N SE VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
 MPL1 M MN A1 VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
 MPL2 MN M A2 VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
 * latch pull-downs two in series: weak enough for the reset PMOS to win

@@ -36,9 +36,8 @@ def _swapped_outputs():
 
 def _selftest(net):
     cell, corner, mhz = SELFTEST
-    part = fe._run((cell, str(net), corner, fe.half_period(mhz),
-                    str(paths.build("flop_energy", "selftest", "run"))))
-    return fe.summarise(cell, net, corner, mhz, part, "selftest")
+    return fe._run((cell, str(net), corner, fe.half_period(mhz),
+                    str(paths.build("flop_energy", "selftest", "run")), ("toggle",)))
 
 
 @pytest.fixture

@@ -44,7 +44,8 @@ def _swapped_outputs():
 
 def _selftest(net):
     cell, corner, mhz = SELFTEST
-    return fr.measure_run((cell, str(net), corner, mhz, str(paths.build("flop_refigure", "selftest", "run"))))
+    return fr.measure_run((cell, str(net), corner, mhz, str(paths.build("flop_refigure", "selftest", "run")),
+                           ("toggle",)))
 
 
 @pytest.fixture
@@ -194,7 +195,7 @@ def test_damaged_readme_caught(measured):
 # ---- just past every tolerance (no kit) -------------------------------------------------------------
 
 REF = dict(E_mean_fJ=35.0, E_min_fJ=34.9, E_max_fJ=35.1, Eclk_mean_fJ=1.7, E_total_fJ=36.7,
-           E_random_total_fJ=36.6, ned=0.02, nsd=0.01, delay_rise_ps=140.0, delay_fall_ps=139.0,
+           E_random_total_fJ=36.6, ned=0.2, nsd=0.1, delay_rise_ps=140.0, delay_fall_ps=139.0,
            inner_spread_max_mV=150.0, area_um2=61.7,
            patterns={p: dict(E_fJ=35.0) for p in fe.PATTERNS})
 
@@ -233,17 +234,18 @@ def test_energy_level_two_percent():
 
 
 def test_floors():
-    """0.03 fJ on a small energy, on the energy shape; 2 x 0.03 fJ / E max on NED, 0.03 fJ /
-    E mean on NSD; 2 mV on the inner spread."""
-    _sides("Eclk_mean_fJ", 1.0, fr.rf.E_FLOOR_FJ, dict(REF, Eclk_mean_fJ=1.0))
-    f = fr.figures(REF)                                  # range 0.2 fJ: 2 % of it is below the floor
-    for key in fr.DERIVED:
-        ours = dict(REF, E_max_fJ=REF["E_max_fJ"] + 1.05 * fr.rf.E_FLOOR_FJ)
-        assert not next(r for r in fr.compare(ours, REF) if r["figure"] == "E_max_above_mean_fJ")["ok"]
-        assert fr.tolerance(key, f) == fr.rf.E_FLOOR_FJ
+    """0.03 fJ on a small energy and on the energy shape (range 0.2 fJ: 2 % of it is less);
+    2 x 0.03 fJ / E max on NED, 0.03 fJ / E mean on NSD; 2 mV on the inner spread."""
+    floor = fr.rf.E_FLOOR_FJ
+    _sides("Eclk_mean_fJ", 1.0, floor, dict(REF, Eclk_mean_fJ=1.0))
+    for key, end in (("E_max_above_mean_fJ", "E_max_fJ"), ("E_min_below_mean_fJ", "E_min_fJ")):
+        assert fr.tolerance(key, fr.figures(REF)) == floor
+        for f, ok in ((1.05, False), (-1.05, False), (0.95, True), (-0.95, True)):
+            ours = dict(REF, **{end: REF[end] + f * floor})
+            assert next(r for r in fr.compare(ours, REF) if r["figure"] == key)["ok"] is ok, (key, f)
     ref = dict(REF, ned=0.001, nsd=0.0005)
-    _sides("ned", 0.001, 2 * fr.rf.E_FLOOR_FJ / REF["E_max_fJ"], ref)
-    _sides("nsd", 0.0005, fr.rf.E_FLOOR_FJ / REF["E_mean_fJ"], ref)
+    _sides("ned", 0.001, 2 * floor / REF["E_max_fJ"], ref)
+    _sides("nsd", 0.0005, floor / REF["E_mean_fJ"], ref)
     _sides("inner_spread_max_mV", 0.5, fr.rf.MV_FLOOR, dict(REF, inner_spread_max_mV=0.5))
 
 
@@ -277,5 +279,6 @@ def test_documents_parse():
     r = fr.readme_rows(readme)
     assert r["d"] is None
     fig, slack = r["c"]
-    assert (fig["delay_rise_ps"], fig["delay_fall_ps"], fig["E_min_fJ"], fig["E_random_total_fJ"]) == (138, 139, 31.12, 32.96)
+    assert (fig["delay_rise_ps"], fig["delay_fall_ps"], fig["E_min_fJ"]) == (138, 139, 31.12)
+    assert fig["E_random_total_fJ"] == 32.96
     assert slack["delay_rise_ps"] == 0.5 and slack["area_um2"] == 0.05

@@ -33,7 +33,9 @@ from qs.rules import RULES as R, TRACKS, track_y
 COST = {("m2", "h"): 1.0, ("m2", "v"): 2.0, ("m3", "h"): 1.5, ("m3", "v"): 1.0, "via2": 1.5, "via1": 2.0}
 LONE_PAD = 6.0      # extra cost of a Via2 right on a terminal's Via1 (see stretch)
 PREFER = 1.0        # cost factor of a step onto the mirror image of the partner's wiring
-PASSES = 200
+PASSES = 400
+HISTORY = 0.5       # added to the cost factor of a crowded node after each pass
+GROWTH = 1.15       # growth of the present-crowding factor per pass
 SUPPLIES = ("VDD", "VSS")
 INF = float("inf")
 
@@ -368,8 +370,8 @@ class Router:
             if not bad:
                 break
             for node in bad:
-                self.history[node] = self.history.get(node, 0.0) + 1.0
-            self.pres *= 1.3
+                self.history[node] = self.history.get(node, 0.0) + HISTORY
+            self.pres *= GROWTH
         else:
             raise RuntimeError(f"{self.sc.name}: {len(bad)} crowded nodes after {PASSES} passes: {sorted(bad)[:8]}")
         for a, b in self.pairs.items():

@@ -25,7 +25,8 @@ could not mirror are listed by route.py's caller and judged from extraction
 from qs.cells.slice import SUPPLIES  # noqa: F401  (supplies are routed to the rail rows)
 
 SITES = 18
-PAIRS = {"M": "MN", "A1": "A2", "C1": "C2", "Z": "ZN", "X": "XN", "Q": "Q_N", "D": "D_N", "K1": "K2"}
+PAIRS = {"M": "MN", "A1": "A2", "C1": "C2", "Z": "ZN", "X": "XN", "Q": "Q_N", "D": "D_N", "K1": "K2",
+         "SI": "SI_N"}
 
 ROWS = [
     dict(name="N1", type="n", edge="N_EDGE",
@@ -51,8 +52,33 @@ ORDER = ["M", "Z", "Q", "C1", "D", "T", "F", "CLK", "RESET_B", "VSS", "VDD"]
 LABELS = ["M", "MN", "A1", "A2", "T", "C1", "C2", "K1", "K2", "Z", "ZN", "X", "XN", "F"]
 
 
-def flop(name, rows=ROWS, wiring=WIRING, pins=PINS, order=ORDER, sites=SITES):
+def flop(name, rows=ROWS, wiring=WIRING, joined=JOINED, pins=PINS, order=ORDER, sites=SITES, labels=LABELS):
     """SPEC of a flip-flop on the template."""
-    return dict(name=name, sites=sites, rows=rows, wiring=wiring, labels=LABELS,
+    return dict(name=name, sites=sites, rows=rows, wiring=wiring, labels=labels,
                 route=dict(order=order, pairs=PAIRS, pins=pins, rail_rows={"VSS": ("N1",), "VDD": ("P1",)},
-                           joined=JOINED))
+                           joined=joined))
+
+
+# ---- the scan flip-flop: the master's tail feeds the D pair (MPSD) or the SI pair (MPSS) ----
+# 23 sites, columns -14..14.  The D pair is in P2's master chain (TD on the axis), the SI
+# pair right above it in P1 (TS on the axis), so A1 and A2 join on Metal1 columns; the
+# output PMOS move to the outer ends of P1; the tail, the mux and the SE inverter's PMOS
+# halves sit at the outer ends of P2, its NMOS halves at those of N2.
+SCAN_SITES = 23
+SCAN_ROWS = [
+    ROWS[0],
+    dict(ROWS[1], chains=[(-14, "VSS MNEA SE_N")] + ROWS[1]["chains"] + [(12, "SE_N MNEB VSS")]),
+    dict(ROWS[2], chains=[(-14, "SE_N MPEA VDD MPTA T MPSD TD"),
+                          (-6, "RD1 MPR1D M MPL1 A1 MPI1 TD MPI2 A2 MPL2 MN MPR1 VDD"),
+                          (8, "TS MPSS T MPTB VDD MPEB SE_N")]),
+    dict(ROWS[3], chains=[(-14, "Q MP4 VDD"), (-10, "VDD MPR2 Z MP0 VDD MP2 Z"), (-2, "A1 MPI3 TS MPI4 A2"),
+                          (4, "ZN MP3 VDD MP1 ZN MPR2D RD2"), (12, "VDD MP5 Q_N")]),
+]
+SCAN_PINS = dict(PINS, SE=(5, -1, 1), SI=(11, 2, 3), SI_N=(11, -3, -2))
+SCAN_ORDER = ["RESET_B", "CLK", "TD", "SE", "T", "M", "TS", "C1", "SE_N", "D", "F", "Q", "SI", "VSS", "VDD", "Z"]
+SCAN_LABELS = LABELS + ["TD", "TS", "SE_N"]
+SCAN_WIRING = WIRING[:3] + [("rail", "VSS", ("N2", -14)), ("rail", "VSS", ("N2", 14)),
+                            ("col", "VDD", -12, ("P2", "P1")), ("col", "VDD", 12, ("P2", "P1")),
+                            ("col", "VDD", 6, ("P2", "P1")),
+                            ("col", "A1", -2, ("P2", "P1")), ("col", "A2", 2, ("P2", "P1"))]
+SCAN_JOINED = (("N2", -8), ("N2", 8), ("P2", -12), ("P2", 12), ("P2", 6))

@@ -12,7 +12,9 @@ each in its own convention:
   independent seeded random stream (as the previous flip-flop's Q/Q_N would).
 - the kit's: single-rail D, set LAG after its capture edge (the CLK rise):
   both conventions hold D for LAG past the capture edge, as a preceding
-  stage's output would. sg13g2_sdfbbp_1: SCE low, SCD the stream ours gets
+  stage's output would; the kit cells are copied out of the kit GDS and
+  extracted with Magic (qs.signoff.wddl.extract_kit_cell) under build/, their
+  ports checked against the kit's CDL. sg13g2_sdfbbp_1: SCE low, SCD the stream ours gets
   on SI, SET_B high.
 RESET_B high throughout. function.CLOAD = 5 fF on Q and Q_N; corners typ and
 slow; 100 MHz and 500 MHz (CLK high half the period).
@@ -21,14 +23,25 @@ Patterns (the state of a cycle: D, and SI / SCD for a scan cell): D constant
 0, constant 1, toggling every cycle, seeded random (RANDOM_CYCLES), and
 `pairs`, a de Bruijn order of the states holding every ordered pair
 (previous, current) once (4 pairs of D; 16 of (D, SI) for a scan cell).
-Each pattern starts with LEAD unmeasured cycles and ends with TAIL (the cycle
-that shows the last capture). One ngspice run per cell, corner and
-frequency plays the patterns back to back (PWL sources, the memory bench's
-solver settings), waveforms analysed with numpy.
+Each pattern starts with LEAD unmeasured cycles of its own (states(): why 2).
+One ngspice run per cell, corner and frequency plays the patterns back to
+back (sequence(): why one run), PWL sources; the master's DC start is a
+stored 0 (.nodeset M, MN; its symmetric DC point is metastable); waveforms
+analysed with numpy. Cycle counts are the least that cover every pattern and
+pair: the CI budget (both benches, every cell, corner and frequency, about
+3 minutes on two cores).
 
-Per measured cycle k (window [t0, t0 + period], t0 = CLK 50 % rising of k;
-so the window holds the launch of the value captured in cycle k - 1 and the
-capture of cycle k's value):
+Solver: trapezoidal rule, reltol 3e-4, chgtol 1e-18 (the memory bench's
+docstring: the default chgtol lets energies wander by 1 %), step limit
+100 ps. Against reltol 1e-6 and a 50 ps limit (qs_saffr_1 and qs_saffsc_1
+CDL, typ, 100 MHz): energies per cycle within 0.016 fJ, CLK-pin energies
+within 0.026 fJ, delays within 0.1 ps, at a quarter of the time (a 200 ps
+limit saves 7 % more and doubles the error).
+
+Per measured cycle k (t0 = CLK 50 % rising of k; energy window [t0 -
+WINDOW_LEAD, t0 - WINDOW_LEAD + period], from the quiet end of the previous
+low phase: the window holds the launch of the value captured in cycle k - 1,
+the capture of cycle k's value and the precharge after it):
   E_fJ       energy from VDD over the window
   Eclk_fJ    net energy the CLK source delivers into the CLK pin
   V<n>       ours: M, MN, A1, A2, T at t0 (the master as the evaluation starts)
@@ -44,10 +57,10 @@ capture of cycle k's value):
 Figures per cell, corner and frequency: E mean / min / max over every
 measured cycle of every pattern, NED = (Emax - Emin) / Emax, NSD = sigma /
 mean (VDD energies, as the gates' table), E CLK mean, the mean energy of
-each pattern (VDD, and VDD + CLK pin), clk->Q rise and fall (the worst, i.e.
-largest, over the cycles), inner-node spread (ours: per node, max - min over
-the cycles that hold the same value, the largest), area (ours: SPEC sites x
-0.48 um x 7.56 um; the kit's: its LEF SIZE).
+each pattern (VDD, and VDD + CLK pin for the random one), clk->Q rise and
+fall (the worst, i.e. largest, over the cycles), inner-node spread (ours:
+per node, max - min over the cycles that hold the same value, the largest),
+area (ours: SPEC sites x 0.48 um x 7.56 um; the kit's: its LEF SIZE).
 
     python3 -m qs.signoff.flop_energy [cell ...] [--source cdl] [--corners ..] [--mhz ..]
 """
@@ -56,7 +69,6 @@ import importlib
 import itertools
 import json
 import math
-import os
 import random
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -79,7 +91,7 @@ MHZ = (100, 500)
 INNER = ("M", "MN", "A1", "A2", "T")
 
 PATTERNS = ("const0", "const1", "toggle", "random", "pairs")
-MEASURED = dict(const0=1, const1=1, toggle=2, random=8)     # `pairs`: one per ordered pair
+MEASURED = dict(const0=1, const1=1, toggle=2, random=6)     # `pairs`: one per ordered pair
 RANDOM_CYCLES = MEASURED["random"]
 LEAD = 2                    # unmeasured cycles of the pattern before its first measured cycle
 TAIL = 1                    # the cycle that shows the last measured capture
@@ -87,10 +99,11 @@ WINDOW_LEAD = SAMPLE        # a cycle's energy window starts this long before it
 SEED = 1                    # D of the random pattern
 SEED_SCAN = 100             # SI / SCD (plus the pattern's index)
 TMAX = 100e-12
-OPTIONS = ".option reltol=2e-4 chgtol=1e-18"
+OPTIONS = ".option reltol=3e-4 chgtol=1e-18"
 BENCH = "flop_energy/1"
 REPORT = paths.REPORTS / "flop_energy.md"
 README_BEGIN, README_END = "<!-- flop-table -->", "<!-- /flop-table -->"
+SOURCES = dict(pex="Magic's extraction (build/pex)", cdl="the hand-written CDL")
 
 # The kit's flip-flops: drive in the bench's terms. data: the pins of the state's bits.
 KIT = {
@@ -208,15 +221,15 @@ def states(pattern, bits):
     return [(b,) + tuple(scan.randint(0, 1) for _ in range(bits - 1)) for b in d]
 
 
-def sequence(cell):
+def sequence(cell, patterns=PATTERNS):
     """(cycle states of the one run, [(pattern, measured cycle)]): the patterns back to
-    back in PATTERNS order, each pattern's TAIL dropped but the last one's (the next
+    back in PATTERNS order (a bench's self-test plays fewer), each pattern's TAIL dropped but the last one's (the next
     pattern's first cycle shows its last capture). Why one run, the same for both benches:
     ours' slave nodes X / XN creep up while their side is not evaluated (0.70 to 0.76 V
     over four cycles, qs_saffsc_1 CDL, slow, 500 MHz), so a cycle's energy depends on when
     each side was last discharged, many cycles back."""
     seq, where = [], []
-    for p in PATTERNS:
+    for p in patterns:
         s = states(p, state_bits(cell))
         seq = seq[:len(seq) - TAIL] if seq else seq
         where += [(p, len(seq) + k) for k in range(LEAD, len(s) - TAIL)]
@@ -259,8 +272,8 @@ def sources(cell, seq, half):
 
 
 def deck(cell, net, corner, seq, half, save, tstop, nodeset=()):
-    """The run; `nodeset`: master nodes (M, MN) the DC solution starts from as a stored 0
-    (the cross-coupled master's symmetric DC point is its metastable one)."""
+    """The run; `nodeset`: [(node, 0/1)] the DC solution starts from (ours' master as a
+    stored 0: its symmetric DC point is metastable and the first capture can go wrong)."""
     d = drive(cell)
     vdd = spice.CORNERS[corner]["vdd"]
     conn = {p: p.lower() for p in spice.subckt_ports(net, cell)}
@@ -291,12 +304,13 @@ def _cross(t, v, level, t_from, t_to, rising):
 
 
 def _run(args):
-    """One ngspice run of every pattern of one cell, corner and frequency: the rows."""
-    cell, net, corner, half, run_dir = args
+    """One ngspice run of every pattern (or of `patterns`) of one cell, corner and frequency:
+    the rows."""
+    cell, net, corner, half, run_dir, *patterns = args
     d = drive(cell)
     vdd = spice.CORNERS[corner]["vdd"]
     period = 2 * half
-    seq, where = sequence(cell)
+    seq, where = sequence(cell, *patterns)
     have = memory.netlist_nodes(net, cell)
     inner = [n for n in d["inner"] if n.lower() in have]
     clk = d["clock"].lower()
@@ -336,7 +350,12 @@ def _run(args):
         row["delay_ps"] = (tx - t1) * 1e12 if row["edge"] else None
         row["expected"] = want
         rows.append(row)
-    return dict(rows=rows, inner=inner)
+    tag = f"{cell} {corner} {Path(run_dir).name}"
+    errors = [f"{tag} {r['pattern']} cycle {r['cycle']} ({r['prev']}->{r['cur']}): shows "
+              f"{r['captured']}, captured {r['expected']}" for r in rows if r["captured"] != r["expected"]]
+    errors += [f"{tag} {r['pattern']} cycle {r['cycle']}: no clk->Q {r['edge']}"
+               for r in rows if r["edge"] and not math.isfinite(r["delay_ps"])]
+    return dict(rows=rows, inner=inner, errors=errors)
 
 
 # ---- figures -----------------------------------------------------------------------------------------
@@ -361,11 +380,6 @@ def summarise(cell, net, corner, mhz, part, source):
         pattern[p] = dict(cycles=len(rs), E_fJ=float(np.mean([r["E_fJ"] for r in rs])),
                           Eclk_fJ=float(np.mean([r["Eclk_fJ"] for r in rs])))
     w, h, a = area(cell)
-    errors = [f"{cell} {corner} {mhz} MHz {r['pattern']} cycle {r['cycle']} ({r['prev']}->{r['cur']}): "
-              f"shows {r['captured']}, captured {r['expected']}"
-              for r in rows if r["captured"] != r["expected"]]
-    errors += [f"{cell} {corner} {mhz} MHz {r['pattern']} cycle {r['cycle']}: no clk->Q {r['edge']}"
-               for r in rows if r["edge"] and not math.isfinite(r["delay_ps"])]
     return dict(
         bench=BENCH, cell=cell, kit=is_kit(cell), corner=corner, mhz=mhz, source=source,
         netlist=str(net), period_ns=1e3 / mhz, lag_ps=LAG * 1e12, cload_fF=CLOAD * 1e15,
@@ -378,7 +392,7 @@ def summarise(cell, net, corner, mhz, part, source):
         delay_rise_ps=_max([r["delay_ps"] for r in rows if r["edge"] == "rise"]),
         delay_fall_ps=_max([r["delay_ps"] for r in rows if r["edge"] == "fall"]),
         inner_spread_mV=spread, inner_spread_max_mV=max(spread.values()) if spread else None,
-        width_um=w, height_um=h, area_um2=a, errors=errors,
+        width_um=w, height_um=h, area_um2=a, errors=part["errors"],
     )
 
 
@@ -503,17 +517,22 @@ def all_results(source="pex"):
 def write_report(results=None, path=REPORT):
     results = all_results() if results is None else results
     by = {(r["cell"], r["corner"], r["mhz"]): r for r in results}
+    rnd = [x[0] for x in states("random", 1)[LEAD - 1:-TAIL]]
+    changes = sum(a != b for a, b in zip(rnd, rnd[1:]))
+    ours = sorted({r["source"] for r in results if not r["kit"]})
     lines = ["# Flip-flop energy: ours beside the kit's", "",
              "qs/signoff/flop_energy.py. Same data for every cell: D constant 0, constant 1, toggling, "
-             f"seeded random ({RANDOM_CYCLES} cycles) and every ordered (previous, current) pair of the "
-             "input state (D; D and SI / SCD for the scan cells). Ours: D/D_N dual rail, rising "
-             f"{LAG * 1e12:.0f} ps after the CLK rise and falling {LAG * 1e12:.0f} ps after the CLK fall "
-             "(capture at the CLK fall); SE low, SI/SI_N an independent random stream. Kit: single-rail "
-             f"D set {LAG * 1e12:.0f} ps after its capture edge (CLK rise); SCE low, SCD that stream, "
-             f"RESET_B (and SET_B) high. {CLOAD * 1e15:g} fF on Q and Q_N. Extracted netlists (Magic), "
-             "the kit cells from the kit GDS.",
-             "E: energy per cycle (CLK rise to CLK rise) from VDD over every measured cycle of every "
-             "pattern; NED = (Emax - Emin) / Emax, NSD = sigma / mean of it; E CLK pin: net energy "
+             f"seeded random ({RANDOM_CYCLES} cycles, D changes in {changes}) and every ordered "
+             "(previous, current) pair of the input state (D; D and SI / SCD for the scan cells). Ours: "
+             f"D/D_N dual rail, rising {LAG * 1e12:.0f} ps after the CLK rise and falling "
+             f"{LAG * 1e12:.0f} ps after the CLK fall (capture at the CLK fall); SE low, SI/SI_N an "
+             f"independent random stream. Kit: single-rail D set {LAG * 1e12:.0f} ps after its capture "
+             "edge (CLK rise); SCE low, SCD that stream, RESET_B (and SET_B) high. "
+             f"{CLOAD * 1e15:g} fF on Q and Q_N. Netlists: ours {', '.join(SOURCES[x] for x in ours)}, "
+             "the kit cells extracted with Magic from the kit GDS.",
+             f"E: energy per cycle from VDD ({WINDOW_LEAD * 1e12:.0f} ps before a CLK rise to as long "
+             "before the next) over every measured cycle of every pattern; NED = (Emax - Emin) / Emax, "
+             "NSD = sigma / mean of it; E CLK pin: net energy "
              "the CLK source delivers; E random data: the random pattern's mean, VDD + CLK pin. "
              "clk->Q: CLK 50 % rising to the output's 50 %, worst over the cycles; ours: rise = Q "
              "rising (a 1), fall = Q_N rising (a 0); kit: Q rising / falling. Inner spread: ours' "

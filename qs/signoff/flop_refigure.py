@@ -17,19 +17,19 @@ Deck, sources, measurements and statistics are this module's own.
 
 Method (what differs from the energy bench)
 -------------------------------------------
-- One ngspice run per pattern (5 per cell, corner and frequency), each from
-  its own DC start, not the patterns back to back. Ours' master starts as a
-  stored 0 by `.ic` on M and MN (the energy bench uses `.nodeset`).
+- The same cycle states in the same order (flop_energy.sequence: ours' slave
+  nodes keep a history over many cycles, so both benches must play the same
+  one), from a DC start of its own: ours' master held as a stored 0 by `.ic`
+  on M and MN (the energy bench: `.nodeset`).
 - Sources: PULSE only. CLK one periodic PULSE; each dual rail a series stack
   of PULSE trains (one per run of cycles in which it rises, ngspice's pulse
   count); the kit's single-rail pins one PULSE per run of high cycles (a
   falling one where the pin starts high), stacked in series. No PWL, no
   waveform leaves ngspice.
-- Solver: Gear integration, reltol 3e-4, chgtol 1e-18, step limit 100 ps
-  (the energy bench: trapezoidal rule, reltol 1e-4).
-- Measurements by ngspice `meas` in the run:
-    energy from VDD   INTEG of -v(vdd) * i(VSUP) over [t0, t0 + period]
-    energy CLK pin    INTEG of -v(clk) * i(VCK), same window
+- Measurements by ngspice in the run:
+    energy from VDD   the vector integ(-v(vdd) * i(VSUP)) (cumulative
+                      trapezoids), FIND at both ends of the window
+    energy CLK pin    the same of -v(clk) * i(VCK)
     inner node n      FIND v(n) WHEN v(clk) = VDD/2 RISE=k+1 (k: the cycle)
     captured value    ours: MAX of Q and Q_N over the next high phase and both
                       at its CLK edge (precharged); the kit's: Q and Q_N FIND
@@ -38,11 +38,19 @@ Method (what differs from the energy bench)
                       changed (ours: the one that rose; the kit's: Q, rising
                       or falling as its levels say) VAL=VDD/2 with TD = the edge
   t0 of every measured cycle must equal a `WHEN` measure of the CLK edge
-  (the PULSE timing checked against the condition).
+  (the PULSE timing checked against the condition). Not `meas ... INTEG`:
+  on these runs it was off by up to 0.1 fJ per window, and by 2 fJ in some
+  windows (ngspice 45, checked against the same vector integrated by numpy),
+  where integ() and FIND agree with numpy within 0.004 fJ.
 - Statistics by Python's `statistics` module (population sigma).
 - Area: ours from the prBoundary of build/gds/<cell>.gds (qs.report.area),
   the kit's from the kit GDS's boundary layer (189/4); the energy bench reads
   the SPEC's site count and the kit LEF's SIZE.
+- Solver: the energy bench's (trapezoidal rule, reltol 3e-4, chgtol 1e-18,
+  100 ps step limit): Gear was tried and left an offset of -0.05 fJ per cycle
+  against reltol 1e-6 at the same cost. Against reltol 1e-6 this bench is
+  within 0.013 fJ per cycle and 0.02 fJ on the CLK pin (qs_saffsc_1 CDL, typ,
+  100 MHz).
 
 Agreement ("within 2 %"): the gate bench's rules (qs.signoff.refigure.tol_of)
 with its floors: 2 % of the energy bench's figure, at least E_FLOOR_FJ =
@@ -50,21 +58,18 @@ with its floors: 2 % of the energy bench's figure, at least E_FLOOR_FJ =
 (E max - E mean, E mean - E min) within 2 % of the min..max range, at least
 0.03 fJ, so min given for max fails wherever the range exceeds the floor;
 NED within 2 % or 2 x 0.03 fJ / E max, NSD within 2 % or 0.03 fJ / E mean;
-delays and area within 2 %. Why these floors hold here: measured on the CDL
-flip-flops and the extracted kit cells (typ, 100 MHz), the two solvers'
-per-cycle energies differ by a near-constant offset (the Gear run lower by
-up to 0.04 fJ on ours) with a scatter about it below 0.005 fJ, so
-NED, NSD and the shape move by far less than their floors; the CLK pin's
-energies (1.3 to 2.1 fJ) by less than 0.02 fJ; delays by less than 0.2 ps.
-reports/flop_refigure.md prints the margins. Printed figures get half a
-unit of their last printed digit on top.
+delays and area within 2 %. Why the floors hold here: each bench is within
+0.016 fJ of reltol 1e-6 per cycle (above), so two benches within 0.03 fJ;
+measured on the CDL flip-flops and the extracted kit cells, every corner and
+frequency, the worst figure used at most half its tolerance.
+reports/flop_refigure.md prints the margins. Printed figures get half a unit
+of their last printed digit on top.
 
     python3 -m qs.signoff.flop_refigure [cell ...] [--corners ..] [--mhz ..]
 """
 import argparse
 import json
 import math
-import os
 import statistics
 import sys
 import time
@@ -72,12 +77,11 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from qs import paths, report
-from qs.cells import FLOPS
 from qs.signoff import flop_energy as fe
 from qs.signoff import refigure as rf
 from qs.signoff import spice
 
-SOLVER = ".options reltol=2e-4 chgtol=1e-18"
+SOLVER = ".options reltol=3e-4 chgtol=1e-18"
 STEP_MAX = 100e-12
 TSTEP = 2e-12
 BENCH = "flop_refigure/1"
@@ -218,13 +222,13 @@ def inner_nodes(cell, net):
 # ---- one run -----------------------------------------------------------------------------------------
 
 def measure_run(job):
-    """Rows of the measured cycles of one cell, corner and frequency: energies, inner
-    nodes, captured value, clk->Q."""
-    cell, net, corner, mhz, run_dir = job
+    """Rows of the measured cycles of one cell, corner and frequency (every pattern, or
+    the job's last element's): energies, inner nodes, captured value, clk->Q."""
+    cell, net, corner, mhz, run_dir, *patterns = job
     d = fe.drive(cell)
     vdd = spice.CORNERS[corner]["vdd"]
     half = fe.half_period(mhz)
-    seq, plan = fe.sequence(cell)
+    seq, plan = fe.sequence(cell, *patterns)
     start = time.monotonic()
     _, m = spice.run(deck(cell, net, corner, mhz, seq, [k for _, k in plan]), run_dir, "flop_refigure")
     errors, rows = [], []
@@ -502,7 +506,7 @@ def check_all(results, source="pex"):
 def write_report(results, checks, path=REPORT):
     lines = ["# Independent re-measurement of the flip-flop energy figures", "",
              "qs/signoff/flop_refigure.py: one ngspice run per cell, corner and frequency, PULSE "
-             "sources, Gear integration, figures by ngspice `meas` (INTEG, FIND, TRIG/TARG, MAX), "
+             "sources, figures by ngspice (integ() vectors, `meas` FIND, TRIG/TARG, MAX), "
              "statistics of its own, area from the drawn boundaries. Conditions as "
              "qs/signoff/flop_energy.py. Tolerance: 2 % of the reference figure, at least 0.03 fJ "
              "(energies, energy shape), 2 mV (inner spread); NED and NSD as the module docstring "

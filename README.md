@@ -67,6 +67,36 @@ drawn over a 0 -> VDD swing, kit models in ngspice), must agree within 2 %
 or 0.05 fF (`python3 -m qs.signoff.balance`, reports/balance.md; the
 convention is stated at the top of qs/signoff/balance.py).
 
+## Flip-flops
+
+<!-- flop-table -->
+| cell | W x H (um) | area (um2) | E/cycle from VDD, mean [min..max] (fJ) | E CLK pin (fJ) | E random data, VDD + CLK (fJ) | NED | NSD | clk->Q rise / fall (ps) |
+|---|---|---|---|---|---|---|---|---|
+| qs_saffr_1 | 8.64 x 7.56 | 65.3 | 67.69 [66.61..69.33] | 4.31 | 71.63 | 0.0392 | 0.0172 | 262 / 279 |
+| sg13g2_dfrbp_1 | 13.92 x 3.78 | 52.6 | 50.44 [26.93..74.73] | 1.89 | 52.25 | 0.6397 | 0.3611 | 219 / 212 |
+| qs_saffsc_1 | not measured |
+| sg13g2_sdfbbp_1 | 16.80 x 3.78 | 63.5 | 53.31 [27.33..82.30] | 2.10 | 55.06 | 0.6679 | 0.3924 | 366 / 312 |
+<!-- /flop-table -->
+
+Our sense-amplifier flip-flops (qs_saffr_1: asynchronous reset; qs_saffsc_1:
+reset and scan) each above the kit's static flip-flop it stands for
+(sg13g2_dfrbp_1, sg13g2_sdfbbp_1), all extracted with Magic, at typ and
+100 MHz with 5 fF on Q and Q_N. Every cell gets the same data: D constant 0,
+constant 1, toggling, seeded random, and every ordered pair of input states
+(D; D and SI for the scan cells, whose SE is low). Ours take D/D_N in the
+SABL convention (capture at the CLK fall, Q or Q_N rising in the next CLK
+high), the kit's a single-rail D set 150 ps after their capture edge (the CLK
+rise). E/cycle from VDD, NED and NSD as in the cells' table, over every
+measured cycle of every pattern; E random data: the random pattern's mean,
+VDD plus the CLK pin; clk->Q rise / fall: CLK 50 % to Q rising / to Q_N rising
+(ours) or Q falling (kit), worst over the cycles. Area: ours from the layout
+(sites x 0.48 um x 7.56 um), the kit's from its LEF. Slow corner, 500 MHz,
+per-pattern energies and the goals (NED <= 2 %, area <= 1.2 x the kit cell's,
+energy and clk->Q against the kit's): reports/flop_energy.md
+(`python3 -m qs.signoff.flop_energy`). Every figure there and here is
+re-measured by an independent bench within 2 % (`python3 -m
+qs.signoff.flop_refigure`, margins in reports/flop_refigure.md).
+
 ## Equalised SABL: what the extracted cells show
 
 The die's question: does SABL stay data-independent once n1 and n2 are
