@@ -265,7 +265,9 @@ class Router:
                 if not keep:
                     tree, start = {}, {}
             end = path[-1]
-            taps.append(next(t[1][end][1] for t in terms if end in t[1]))
+            # every terminal with a way at `end` joins there: terminals on one column (a gate
+            # above a gate) stretch their Metal1 to the same Via1, which joins them all
+            taps += [t[1][end][1] for t in terms if end in t[1]]
             terms = [t for t in terms if end not in t[1]]
             nodes |= set(path)
             edges += list(zip(path, path[1:]))
@@ -401,8 +403,32 @@ class Router:
 
 
 def route(sc, spec):
-    """Wiring elements for the nets of spec["order"] and their partners (see Router)."""
-    return Router(sc, spec).run()
+    """Wiring elements for the nets of spec["order"] and their partners (see Router).
+
+    Routing a flip-flop takes a minute and the checks draw each cell many times, so the
+    result is kept in build/route/, keyed by everything the router reads: the spec, the
+    terminals, the Metal1 and vias drawn so far, the drawn Metal2/Metal3 and this module."""
+    import ast
+    import hashlib
+    from pathlib import Path
+    import klayout.db as db
+    from qs import paths
+    key = hashlib.sha256()
+    key.update(Path(__file__).read_bytes())
+    key.update(repr((sc.name, sorted(spec.items(), key=str), sorted(sc.terms.items()), sc.m1,
+                     sorted(sc.vias))).encode())
+    for name in ("Metal2.drawing", "Metal3.drawing"):
+        reg = db.Region(sc.cv.cell.shapes(sc.cv.layers[name])).merged()
+        key.update(repr(sorted(str(p) for p in reg.each())).encode())
+    cache = paths.BUILD / "route" / f"{sc.name}-{key.hexdigest()[:24]}.txt"
+    if cache.is_file():
+        return ast.literal_eval(cache.read_text())
+    elements = Router(sc, spec).run()
+    cache.parent.mkdir(parents=True, exist_ok=True)
+    tmp = cache.with_suffix(f".{__import__('os').getpid()}.tmp")
+    tmp.write_text(repr(elements))
+    tmp.replace(cache)
+    return elements
 
 
 def picture(router, layer):
