@@ -21,15 +21,45 @@ def committed(corner):
     return p
 
 
-def test_regenerates_from_pex(kit):
-    missing = [str(spice.pex_netlist(c)) for c in NAMES if not spice.pex_netlist(c).is_file()]
+def stale(lib_path, cells):
+    """Cells whose committed tables were not characterised from the current extracted netlist."""
+    have = liberty.recorded_provenance(lib_path)
+    now = liberty.provenance(cells)
+    return sorted(c for c in cells if have.get(c) != now[c])
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_tables_from_current_pex(kit, corner):
+    """Every cell of the list (flip-flops too) was characterised from today's extraction."""
+    from qs.cells import NAMES as ALL
+    missing = [str(spice.pex_netlist(c)) for c in ALL if not spice.pex_netlist(c).is_file()]
     if missing:
         pytest.fail(f"extracted netlists missing: {missing} (run the pex step first)")
+    bad = stale(committed(corner), ALL)
+    assert not bad, f"{bad}: characterised from another netlist: run python3 -m qs.views.liberty"
+
+
+def test_stale_netlist_caught(kit):
+    """A library whose header records another netlist for one cell is reported stale."""
+    from qs.cells import NAMES as ALL
+    src = committed("typ")
+    cell = ALL[-1]
+    have = liberty.recorded_provenance(src)[cell]
+    damaged = paths.build("liberty_damage") / ("stale_" + src.name)
+    damaged.write_text(src.read_text().replace(f" {cell} {have}", f" {cell} {'0' * len(have)}", 1))
+    assert stale(src, ALL) == [] and stale(damaged, ALL) == [cell]
+
+
+def test_central_cell_regenerates(kit):
+    """The characteriser, run again on the central cell at typ, gives the committed tables
+    (the other cells and corners: provenance above, the independent arc benches)."""
+    cell = NAMES[0]
     out = paths.build("liberty_check")
-    fresh = liberty.write_all("pex", out)
-    diffs = []
-    for corner, f in zip(CORNERS, fresh):
-        diffs += liberty.compare(committed(corner), f)
+    data = liberty.characterise("typ", "pex", [cell])
+    fresh = liberty.lib_path("typ", out)
+    fresh.parent.mkdir(parents=True, exist_ok=True)
+    fresh.write_text(liberty.lib_text("typ", data, "pex"))
+    diffs = liberty.compare(committed("typ"), fresh, cell=cell)
     assert not diffs, f"{len(diffs)} differences, first: " + "\n".join(diffs[:20])
 
 

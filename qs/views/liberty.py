@@ -760,6 +760,7 @@ def lib_text(corner, chars, source):
     name = lib_name(corner)
     idx = f'    index_1 ("{", ".join(num(x) for x in SLEWS)}");\n    index_2 ("{", ".join(num(x) for x in LOADS)}");\n'
     head = HEADER_NOTE.format(netlist=source, corner=c["name"], mid_slew=num(SLEWS[MID]))
+    head += "".join(f"  {PROVENANCE} {cell} {d}\n" for cell, d in provenance(chars, source).items())
     return (f"/*\n{head}*/\nlibrary ({name}) {{\n"
             "  delay_model : table_lookup;\n"
             '  time_unit : "1ns";\n  voltage_unit : "1V";\n  current_unit : "1uA";\n'
@@ -783,6 +784,23 @@ def lib_text(corner, chars, source):
             + liberty_flop.template_text()
             + "".join((cell_text if cell in GATES else liberty_flop.cell_text)(cell, chars[cell]) for cell in chars)
             + "}\n")
+
+
+PROVENANCE = "characterised from netlist sha256:"
+
+
+def provenance(cells, source="pex"):
+    """{cell: first 16 hex digits of the sha256 of the netlist it is characterised from}:
+    written in each library's header, so a check can tell that the committed tables come
+    from the current extraction without characterising every cell again."""
+    import hashlib
+    return {cell: hashlib.sha256(Path(spice.netlist(cell, source)).read_bytes()).hexdigest()[:16]
+            for cell in cells}
+
+
+def recorded_provenance(path):
+    """{cell: digest} a library's header records (see provenance)."""
+    return dict(re.findall(re.escape(PROVENANCE) + r" (\S+) ([0-9a-f]+)", Path(path).read_text()))
 
 
 def write(corner, source="pex", out_dir=None, cells=GATES, workers=None):
@@ -883,7 +901,7 @@ def time_axes(lib):
     return out
 
 
-def compare(committed_path, fresh_path, rel=0.01, abs_ns=0.0005):
+def compare(committed_path, fresh_path, rel=0.01, abs_ns=0.0005, cell=None):
     """Differences between two Liberty files: structure, strings, and figures outside
     `rel` of the committed figure (or, for times in ns, outside `abs_ns` as well).
 
@@ -896,6 +914,11 @@ def compare(committed_path, fresh_path, rel=0.01, abs_ns=0.0005):
     diffs = []
     committed, fresh = read(committed_path), read(fresh_path)
     axes = time_axes(committed)
+    if cell is not None:          # one cell's group only (a partial regeneration)
+        got = [lib.find("cell", cell) for lib in (committed, fresh)]
+        if [len(g) for g in got] != [1, 1]:
+            return [f"cell {cell}: {len(got[0])} committed, {len(got[1])} fresh groups"]
+        committed, fresh = got[0][0], got[1][0]
 
     def walk(a, b, where, table):
         if a.kind in TIME_GROUPS:

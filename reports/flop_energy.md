@@ -7,14 +7,18 @@ E: energy per cycle from VDD (100 ps before a CLK rise to as long before the nex
 
 | cell | corner | MHz | E from VDD, mean [min..max] (fJ) | E CLK pin (fJ) | E VDD + CLK (fJ) | E random data, VDD + CLK (fJ) | NED | NSD | clk->Q rise / fall (ps) | inner spread (mV) | area (um2) | captures |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| qs_saffr_1 | typ | 100 | 67.69 [66.61..69.33] | 4.31 | 71.99 | 71.63 | 0.0392 | 0.0172 | 261.8 / 278.9 | 3.1 | 65.3 | ok |
-| qs_saffr_1 | typ | 500 | 66.78 [65.68..68.29] | 4.09 | 70.87 | 70.53 | 0.0382 | 0.0165 | 258.3 / 274.1 | 3.1 | 65.3 | ok |
-| qs_saffr_1 | slow | 100 | 55.44 [54.52..56.97] | 3.63 | 59.07 | 58.76 | 0.0431 | 0.0183 | 417.6 / 448.0 | 1.4 | 65.3 | ok |
-| qs_saffr_1 | slow | 500 | 53.11 [52.23..54.22] | 3.20 | 56.32 | 56.28 | 0.0368 | 0.0124 | 412.0 / 443.0 | 26.7 | 65.3 | ok |
+| qs_saffr_1 | typ | 100 | 62.20 [61.44..64.55] | 4.19 | 66.39 | 66.05 | 0.0481 | 0.0160 | 278.6 / 277.9 | 2.7 | 65.3 | ok |
+| qs_saffr_1 | typ | 500 | 61.27 [60.54..63.59] | 3.97 | 65.23 | 64.91 | 0.0480 | 0.0160 | 273.7 / 271.4 | 2.5 | 65.3 | ok |
+| qs_saffr_1 | slow | 100 | 50.87 [49.98..53.56] | 3.52 | 54.39 | 53.96 | 0.0669 | 0.0227 | 448.4 / 445.9 | 1.4 | 65.3 | ok |
+| qs_saffr_1 | slow | 500 | 48.78 [48.39..49.52] | 3.15 | 51.94 | 51.92 | 0.0230 | 0.0081 | 436.0 / 447.4 | 60.3 | 65.3 | ok |
 | sg13g2_dfrbp_1 | typ | 100 | 50.44 [26.93..74.73] | 1.89 | 52.33 | 52.25 | 0.6397 | 0.3611 | 219.0 / 211.6 | n/a | 52.6 | ok |
 | sg13g2_dfrbp_1 | typ | 500 | 50.37 [26.93..74.56] | 1.89 | 52.25 | 52.17 | 0.6388 | 0.3604 | 219.1 / 211.8 | n/a | 52.6 | ok |
 | sg13g2_dfrbp_1 | slow | 100 | 40.57 [21.64..60.41] | 1.55 | 42.12 | 42.08 | 0.6418 | 0.3609 | 340.1 / 335.0 | n/a | 52.6 | ok |
 | sg13g2_dfrbp_1 | slow | 500 | 40.47 [21.63..60.20] | 1.54 | 42.01 | 41.97 | 0.6407 | 0.3601 | 340.3 / 335.3 | n/a | 52.6 | ok |
+| qs_saffsc_1 | typ | 100 | 35.54 [35.44..35.65] | 1.73 | 37.26 | 37.26 | 0.0060 | 0.0024 | 138.6 / 138.6 | 0.6 | 83.5 | ok |
+| qs_saffsc_1 | typ | 500 | 34.73 [34.62..34.85] | 1.65 | 36.37 | 36.36 | 0.0064 | 0.0022 | 136.5 / 136.5 | 0.3 | 83.5 | ok |
+| qs_saffsc_1 | slow | 100 | 28.62 [28.52..28.73] | 1.40 | 30.02 | 30.01 | 0.0073 | 0.0029 | 220.0 / 220.0 | 0.9 | 83.5 | ok |
+| qs_saffsc_1 | slow | 500 | 27.47 [27.40..27.57] | 1.29 | 28.76 | 28.75 | 0.0063 | 0.0020 | 215.4 / 215.3 | 1.4 | 83.5 | ok |
 | sg13g2_sdfbbp_1 | typ | 100 | 53.31 [27.33..82.30] | 2.10 | 55.41 | 55.06 | 0.6679 | 0.3924 | 365.5 / 312.3 | n/a | 63.5 | ok |
 | sg13g2_sdfbbp_1 | typ | 500 | 53.24 [27.31..82.14] | 2.10 | 55.34 | 54.99 | 0.6675 | 0.3919 | 365.6 / 312.5 | n/a | 63.5 | ok |
 | sg13g2_sdfbbp_1 | slow | 100 | 42.82 [22.06..65.49] | 1.71 | 44.53 | 44.32 | 0.6631 | 0.3908 | 578.4 / 492.4 | n/a | 63.5 | ok |
@@ -42,19 +46,39 @@ E: energy per cycle from VDD (100 ps before a CLK rise to as long before the nex
 | flip-flop clk->Q rise <= sg13g2_dfrbp_1: qs_saffr_1 slow 500 MHz | NO |
 | flip-flop clk->Q fall <= sg13g2_dfrbp_1: qs_saffr_1 slow 500 MHz | NO |
 | flip-flop area <= 1.2 x sg13g2_sdfbbp_1: qs_saffsc_1 | NO |
+| flip-flop NED <= 2 %: qs_saffsc_1 typ 100 MHz | yes |
+| flip-flop energy per cycle <= sg13g2_dfrbp_1 random data: qs_saffsc_1 typ 100 MHz | yes |
+| flip-flop clk->Q rise <= sg13g2_sdfbbp_1: qs_saffsc_1 typ 100 MHz | yes |
+| flip-flop clk->Q fall <= sg13g2_sdfbbp_1: qs_saffsc_1 typ 100 MHz | yes |
+| flip-flop NED <= 2 %: qs_saffsc_1 typ 500 MHz | yes |
+| flip-flop energy per cycle <= sg13g2_dfrbp_1 random data: qs_saffsc_1 typ 500 MHz | yes |
+| flip-flop clk->Q rise <= sg13g2_sdfbbp_1: qs_saffsc_1 typ 500 MHz | yes |
+| flip-flop clk->Q fall <= sg13g2_sdfbbp_1: qs_saffsc_1 typ 500 MHz | yes |
+| flip-flop NED <= 2 %: qs_saffsc_1 slow 100 MHz | yes |
+| flip-flop energy per cycle <= sg13g2_dfrbp_1 random data: qs_saffsc_1 slow 100 MHz | yes |
+| flip-flop clk->Q rise <= sg13g2_sdfbbp_1: qs_saffsc_1 slow 100 MHz | yes |
+| flip-flop clk->Q fall <= sg13g2_sdfbbp_1: qs_saffsc_1 slow 100 MHz | yes |
+| flip-flop NED <= 2 %: qs_saffsc_1 slow 500 MHz | yes |
+| flip-flop energy per cycle <= sg13g2_dfrbp_1 random data: qs_saffsc_1 slow 500 MHz | yes |
+| flip-flop clk->Q rise <= sg13g2_sdfbbp_1: qs_saffsc_1 slow 500 MHz | yes |
+| flip-flop clk->Q fall <= sg13g2_sdfbbp_1: qs_saffsc_1 slow 500 MHz | yes |
 
 ## Energy per pattern from VDD, mean (fJ)
 
 | cell | corner | MHz | const0 | const1 | toggle | random | pairs |
 |---|---|---|---|---|---|---|---|
-| qs_saffr_1 | typ | 100 | 69.10 | 66.99 | 67.97 | 67.25 | 68.01 |
-| qs_saffr_1 | typ | 500 | 68.14 | 66.21 | 66.98 | 66.38 | 67.09 |
-| qs_saffr_1 | slow | 100 | 56.50 | 54.83 | 55.73 | 55.08 | 55.71 |
-| qs_saffr_1 | slow | 500 | 53.05 | 53.05 | 53.29 | 53.02 | 53.19 |
+| qs_saffr_1 | typ | 100 | 64.52 | 61.44 | 62.07 | 61.75 | 62.53 |
+| qs_saffr_1 | typ | 500 | 63.57 | 60.55 | 61.11 | 60.83 | 61.60 |
+| qs_saffr_1 | slow | 100 | 53.52 | 49.99 | 50.75 | 50.34 | 51.27 |
+| qs_saffr_1 | slow | 500 | 49.52 | 48.39 | 48.77 | 48.66 | 48.88 |
 | sg13g2_dfrbp_1 | typ | 100 | 26.93 | 27.10 | 74.04 | 50.36 | 50.48 |
 | sg13g2_dfrbp_1 | typ | 500 | 26.93 | 27.11 | 73.88 | 50.29 | 50.41 |
 | sg13g2_dfrbp_1 | slow | 100 | 21.64 | 21.77 | 59.56 | 40.53 | 40.56 |
 | sg13g2_dfrbp_1 | slow | 500 | 21.63 | 21.77 | 59.35 | 40.42 | 40.47 |
+| qs_saffsc_1 | typ | 100 | 35.44 | 35.44 | 35.62 | 35.53 | 35.54 |
+| qs_saffsc_1 | typ | 500 | 34.67 | 34.63 | 34.80 | 34.72 | 34.73 |
+| qs_saffsc_1 | slow | 100 | 28.53 | 28.52 | 28.70 | 28.61 | 28.62 |
+| qs_saffsc_1 | slow | 500 | 27.45 | 27.41 | 27.51 | 27.46 | 27.48 |
 | sg13g2_sdfbbp_1 | typ | 100 | 28.82 | 28.74 | 78.64 | 52.94 | 53.34 |
 | sg13g2_sdfbbp_1 | typ | 500 | 28.83 | 28.75 | 78.49 | 52.87 | 53.28 |
 | sg13g2_sdfbbp_1 | slow | 100 | 23.19 | 23.13 | 63.06 | 42.58 | 42.83 |
