@@ -45,3 +45,39 @@ def goal(key, value, met, rel=0.05, text=None):
     if not abs(value - row) <= rel * abs(row):
         return f"'{key}': UNMET.md says {row:g}, measured {value:.4g}; update the row"
     return None
+
+
+ROW = re.compile(r"^\|\s*(\d+)\s*\|(.*)\|([^|]*)\|([^|]*)\|\s*$")   # number, figure (may hold |), where, since
+
+
+def record(key, value, unit, reason, where, since, text=None):
+    """UNMET.md's text with the row for `key` set to `value` (added at the end, or replaced in
+    place with its place and date kept); rows are numbered again from 1."""
+    text = UNMET.read_text() if text is None else text
+    fig = f"{key} measured {value:.4g} {unit} ({reason})"
+    lines, done = text.splitlines(), False
+    for i, ln in enumerate(lines):
+        m = ROW.match(ln)
+        if m and m.group(2).strip().startswith(key + " measured"):
+            lines[i] = f"| {m.group(1)} | {fig} |{m.group(3)}|{m.group(4)}|"
+            done = True
+    if not done:
+        lines.append(f"| 0 | {fig} | {where} | {since} |")
+    return _renumber(lines)
+
+
+def drop(key, text=None):
+    """UNMET.md's text without the row for `key` (a goal now met)."""
+    text = UNMET.read_text() if text is None else text
+    return _renumber([ln for ln in text.splitlines()
+                      if not ((m := ROW.match(ln)) and m.group(2).strip().startswith(key + " measured"))])
+
+
+def _renumber(lines):
+    n = 0
+    for i, ln in enumerate(lines):
+        m = ROW.match(ln)
+        if m:
+            n += 1
+            lines[i] = f"| {n} |" + ln[m.end(1):].split("|", 1)[1]
+    return "\n".join(lines) + "\n"

@@ -62,9 +62,11 @@ def pytest_generate_tests(metafunc):
         metafunc.parametrize("cell", [c for c in NAMES if family in (None, CELLS[c]["family"])])
 
 
-# Sign-off order (CI order): build, checks on the central cell, then views and arcs.
+# Sign-off order (CI order): build, checks on the central cells (gates), their views and
+# arcs and the timed block, then the flip-flops with their Liberty arcs, then the rest.
 STEPS = ["rules", "gds", "drc", "lvs", "pex", "balance", "function", "memory", "refigure", "lef", "liberty",
-         "verilog", "sta", "arc", "kitxor", "damage", "report"]
+         "verilog", "sta", "arc", "flop_function", "flop_energy", "flop_liberty", "flop_verilog", "arc_flop",
+         "flop_refigure", "kitxor", "damage", "report"]
 
 
 def _step(item):

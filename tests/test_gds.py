@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 from qs import paths
-from qs.cells import CELLS
+from qs.cells import CELLS, pins
 from qs.rules import LAYERS, SITE, SLICE_H, TRACK
 from qs.views import gds as gdsview
 
@@ -49,9 +49,9 @@ def test_slice_frame(cell):
     assert len(clk) == 2 and all(b.height() > 4 * b.width() for b in clk)
     assert [b.center().x * dbu for b in clk] == pytest.approx([SITE / 2, w - SITE / 2])
     assert set(texts(ly, cell, "Metal2.text")) == {"CLK"}
-    # dual-rail data on Metal3, centred on the track grid
+    # dual-rail data (and RESET_B, SE) on Metal3, centred on the track grid
     m3 = texts(ly, cell, "Metal3.text")
-    assert set(m3) == {"A", "A_N", "B", "B_N", "Y", "Y_N"}
+    assert set(m3) == set(pins(cell)) - {"CLK", "VDD", "VSS"}
     for name, t in m3.items():
         k = (t.text.y * dbu - TRACK / 2) / TRACK
         assert k == pytest.approx(round(k), abs=1e-6), f"{name} is off the track grid"

@@ -121,7 +121,7 @@ SETTLE = (1.0, 30.0)     # ns + ns/pF: after a ramp, outputs settle within SETTL
 RAIL = 0.1               # (of VDD) a checked output reads as its level within this of the rail
 READ = 1.0               # ns after the readout CLK rise's 50 % point: the outputs are read
 SETTLE_PROBE = 1.0       # ns of settling in each CLK phase of a probe
-WINDOW = 0.2             # ns: the widest bracket is +-(WINDOW + half the two ramps)
+WINDOW = 0.6             # ns: the widest bracket is +-(WINDOW + half the two ramps), as the characteriser's
 RESET_SHOW = 0.6         # ns after the CLK rise ramp: a reset pulse during the evaluation
 QUIET = 0.3              # (of VDD) an output that must not move stays below this
 SETTLED = 0.05           # (of VDD) an output ends a phase this close to its rail
@@ -130,7 +130,7 @@ PROBE_LOAD = 0.0234      # pF on each output in the probes
 ROUNDS, WIDE_ROUNDS = 5, 12
 BRACKET_REL, BRACKET_ABS = 0.3, 0.025   # +- around the .lib's figure (ns)
 SOLVER = ("trap", 1e-3)
-PROBE_TMAX = 0.5         # ns
+PROBE_TMAX = 0.1         # ns: a coarser step lets the sense amplifier resolve wrong in ngspice
 CQ_SUP, RQ_SUP = 1e-12, 1e9
 CQ_PIN, RQ_PIN = 1e-15, 1e12
 REPORT = paths.REPORTS / "arc_flop.md"
@@ -527,19 +527,16 @@ def probe(cell, kind, pin, cs, ds, value, prev):
         ed.add(rst, 3 * h + rc / 2 + LAG, 0, rd)
         ed.add(rst, Lin(4 * h, 1), 1, rd)
         normal(rail(cell, "D", 1))
-    elif kind == "mpw_high":                                   # the rail waits from mid-precharge
-        r = rail(cell, path, value)
-        ed.add(r, 2 * h + h / 2, 1, rd)
-        ed.add(r, f1 + (rc / 2 + LAG + rd / 2), 0, rd)
+    elif kind == "mpw_high":                                   # the rail as from an SABL gate (LAG
+        normal(rail(cell, path, value))                        # after the CLK rise)
         checks += [(f1, q, prev), (f1, qn, 1 - prev)]
     elif kind == "mpw_low":
         normal(rail(cell, path, value))
         checks += [(r2, q, 0), (r2, qn, 0)]
-    elif kind == "mpw_reset_eval":                             # the slave shows 1, the pulse flips it
-        t = 3 * h + rc / 2 + RESET_SHOW
+    elif kind == "mpw_reset_eval":                             # the slave shows 1, the pulse stores 0:
+        t = 3 * h + rc / 2 + RESET_SHOW                        # the readout shows 0
         ed.add(rst, t, 0, rd)
         ed.add(rst, Lin(t, 1), 1, rd)
-        checks = [(f1 + (-rc / 2), q, 0), (f1 + (-rc / 2), qn, 1)]
     elif kind == "mpw_reset_low":                              # 1 stored, CLK low, the pulse stores 0
         normal(rail(cell, path, 1))
         t = up(4 * h) + rd + LAG

@@ -811,10 +811,29 @@ def write_all(source="pex", out_dir=None, workers=None):
     """Both corners: the gates, then the flip-flops (qs.views.liberty_flop)."""
     from qs.views import liberty_flop       # it imports this module
     corners = tuple(spice.CORNERS)
-    chars = characterise_all(corners, source, GATES, workers)
-    for corner, flops in liberty_flop.characterise_all(corners, source, FLOPS, workers).items():
-        chars[corner].update(flops)
+    chars = _kept(GATES, source, ("liberty.py",), characterise_all, corners, source, GATES, workers)
+    flops = _kept(FLOPS, source, ("liberty.py", "liberty_flop.py"), liberty_flop.characterise_all,
+                  corners, source, FLOPS, workers)
+    for corner in corners:
+        chars[corner].update(flops[corner])
     return _write(chars, source, out_dir)
+
+
+def _kept(cells, source, code, fn, *args):
+    """fn(*args), kept in build/ under a digest of the cells' netlists and the characteriser's
+    code: a run that fails in the flip-flops does not lose the gates' hour of simulation."""
+    import hashlib
+    import pickle
+    key = hashlib.sha256(repr(sorted(provenance(cells, source).items())).encode())
+    for mod in code:
+        key.update((Path(__file__).parent / mod).read_bytes())
+    key.update(Path(spice.__file__).read_bytes())
+    p = paths.build("liberty", source) / f"chars_{key.hexdigest()[:20]}.pkl"
+    if p.is_file():
+        return pickle.loads(p.read_bytes())
+    out = fn(*args)
+    p.write_bytes(pickle.dumps(out))
+    return out
 
 
 def _write(chars, source, out_dir):

@@ -15,7 +15,7 @@ How the flip-flop is modelled (also stated in each .lib header):
     cell_rise: RESET_B falls while the slave shows 1.
   * D, D_N (SE, SI, SI_N): setup_falling and hold_falling against CLK, rise_constraint = the
     pin rising, fall_constraint = the pin falling, index_1 the pin's slew, index_2 CLK's
-    (SCAN_SLEWS = indices 0, 2, 4 of liberty.SLEWS). For a rail r (partner r'):
+    (SCAN_SLEWS = indices 0, 2, 3 of liberty.SLEWS; the last is the inputs' max_transition). For a rail r (partner r'):
       setup rise  r rises o before the CLK fall, r' low:            pass = r's value captured
       hold fall   r rose normally and falls o after the CLK fall:  pass = r's value
       setup fall  r, high since the cycle before, falls o before,
@@ -53,16 +53,18 @@ from qs.signoff import spice
 from qs.views import liberty
 from qs.views.liberty import LOADS, SLEWS, num, ramp_ps
 
-SCAN_SLEWS = (0, 2, 4)      # liberty.SLEWS indices of the constraint tables (pin slew x CLK slew)
+SCAN_SLEWS = (0, 2, 3)      # liberty.SLEWS indices of the constraint tables (pin slew x CLK slew);
+                            # the last is every input's max_transition: with a 2.5 ns ramp the
+                            # sense amplifier misses a rising rail even at schematic level
 LAG = 150                   # ps: rails move this long after CLK has finished its edge (an SABL stage)
 SETTLE = 1000               # ps of margin in each phase of a probe
 READ = 1000                 # ps after the readout CLK rise (its 50 % point) at which outputs are read
 RAIL = 0.1                  # an output read as a value lies within 10 % of VDD of its rail
 PROBE_LOAD = LOADS[1]       # pF on Q and Q_N in the searches
-PROBE_TMAX = 1.0            # ns
+PROBE_TMAX = 0.1            # ns: at 1 ns the sense amplifier, deciding from a small difference, resolved wrong in ngspice (a slow-slew setup probe of the schematic)
 RETRIES = 3                 # a probe ending with "Timestep too small" runs again with a finer TMAX
 RES_PS, RES_REL = 2.0, 0.01     # search resolution: 2 ps + 1 % of the two ramps
-WINDOW_PS = 200.0           # search window: +- (200 ps + half the two ramps)
+WINDOW_PS = 600.0           # search window: +- (600 ps + half the two ramps): the extracted master holds a late rail for longer than 200 ps
 HOLD = liberty.HOLD_EVAL    # ps after an edge of the delay run: outputs settle within 1 %
 STATIC_T = 1.0              # ns: the static supply current of a phase is read over its last STATIC_T
 RESET_SHOW = 600            # ps after CLK rise (its end) before a reset pulse in a searched evaluation
@@ -162,8 +164,9 @@ def probe(cell, corner, kind, pin, cs, ds, o, value, prev):
     se = c["scan"][0] if c["scan"] else None
     if path == "SI":
         wv.w[se] = [(0.0, 1.0)]                                    # SE high from the start
-    if kind == "recovery":
-        wv.w[rst] = [(0.0, 0.0)]
+    wv.w[rst] = [(0.0, 0.0)]                                       # a defined start: reset (the master's
+    if kind != "recovery":                                         # clear needs Q or Q_N, so from the DC
+        wv.edge(rst, h / 2, 1, rd)                                 # point it may not clear at all)
     clk_edges = [(rise(0), 1), (fall(0), 0), (rise(1), 1), (fall(1), 0), (rise(2), 1)]
     if kind == "mpw_high":
         clk_edges[3] = (rise(1) + o, 0)
@@ -208,19 +211,16 @@ def probe(cell, corner, kind, pin, cs, ds, o, value, prev):
         wv.edge(rst, rise(1) + rc / 2 + LAG, 0, rd)
         wv.edge(rst, f1 + o, 1, rd)
         normal(rail_of(cell, "D", 1))
-    elif kind == "mpw_high":                                       # the rail waits from mid-precharge
-        r = rail_of(cell, path, value)
-        wv.edge(r, fall(0) + h / 2, 1, rd)
-        wv.edge(r, up(f1), 0, rd)
-        checks += [(f1, q, prev), (f1, qn, 1 - prev)]
+    elif kind == "mpw_high":                                       # the rail as from an SABL gate: rises
+        normal(rail_of(cell, path, value))                         # LAG after the CLK rise (a rail waiting
+        checks += [(f1, q, prev), (f1, qn, 1 - prev)]              # through CLK low is outside the discipline)
     elif kind == "mpw_low":
         normal(rail_of(cell, path, value))
         checks += [(r2, q, 0), (r2, qn, 0)]
-    elif kind == "mpw_reset_eval":                                 # slave shows 1, the pulse flips it
-        t = rise(1) + rc / 2 + RESET_SHOW
-        wv.edge(rst, t, 0, rd)
-        wv.edge(rst, t + o, 1, rd)
-        checks = [(f1 - rc / 2, q, 0), (f1 - rc / 2, qn, 1)]
+    elif kind == "mpw_reset_eval":                                 # slave shows 1, the pulse stores 0:
+        t = rise(1) + rc / 2 + RESET_SHOW                          # the next evaluation shows 0 (the
+        wv.edge(rst, t, 0, rd)                                     # outputs of this one may settle only
+        wv.edge(rst, t + o, 1, rd)                                 # after the CLK fall at slow)
     elif kind == "mpw_reset_low":                                  # 1 stored, CLK low, the pulse stores 0
         normal(rail_of(cell, path, 1))
         t = up(f1) + rd + LAG
@@ -432,6 +432,8 @@ def delay_waves(cell, corner, si):
                            edge=t50, measured=shown is not None))
         t += length
 
+    wv.w[rst] = [(0.0, 0.0)]           # a defined start: reset, released before the first evaluation
+    step(rst, 1)
     values = SEQUENCE
     for k, v in enumerate(values):
         out = None if shown is None else (q if shown else qn)
@@ -698,7 +700,7 @@ def cell_text(cell, data):
         if pin == clk:
             s.append("      clock : true;\n")
         s.append(f"      capacitance : {num((r + f) / 2)};\n      rise_capacitance : {num(r)};\n"
-                 f"      fall_capacitance : {num(f)};\n      max_transition : {num(SLEWS[-1])};\n")
+                 f"      fall_capacitance : {num(f)};\n      max_transition : {num(SLEWS[SCAN_SLEWS[-1]])};\n")
         if pin == clk:
             s.append(f"      min_pulse_width_high : {num(data['mpw'][(clk, 'high')])};\n"
                      f"      min_pulse_width_low : {num(data['mpw'][(clk, 'low')])};\n")

@@ -97,6 +97,37 @@ energy and clk->Q against the kit's): reports/flop_energy.md
 re-measured by an independent bench within 2 % (`python3 -m
 qs.signoff.flop_refigure`, margins in reports/flop_refigure.md).
 
+Timing discipline (one CLK net for gates and flip-flops; also in each
+Liberty header and in cdl/qs_saffr_1.cdl):
+
+| CLK phase | SABL gates | flip-flop |
+|---|---|---|
+| rise | evaluation starts | launch: the slave reads the master, exactly one of Q / Q_N rises |
+| high | outputs rise through the chain (one rail of each pair) | master cleared once the slave has resolved; Q / Q_N held |
+| fall | precharge starts (outputs fall after the CLK->Y fall delay) | capture: the master sense amplifier resolves on D / D_N |
+| low | outputs low | master holds the value (static); Q = Q_N = 0 |
+
+So a path flip-flop -> gates -> flip-flop has the high phase: Q rises after
+the CLK rise, every gate's output must rise before the CLK fall less the
+capturing flip-flop's setup, and the last gate must hold its output until the
+hold time after the CLK fall (its precharge delay is that hold path). Only CLK
+is a clock net: the flip-flops' Q / Q_N are launched by the CLK rise
+(`rising_edge` arcs), fall in precharge (`falling_edge` arcs), and the gates'
+CLK arcs are edge arcs too (see "Timing views").
+
+Liberty model of the flip-flops (`qs/views/liberty_flop.py`): an `ff (IQ,IQN)`
+group, `clocked_on : "!CLK"` (capture at the fall), `next_state` D (scan:
+`(D&!SE)|(SI&SE)`), `clear : "!RESET_B"`; CLK -> Q, Q_N `rising_edge`
+(evaluation) and `falling_edge` (precharge); RESET_B -> Q / Q_N `clear`
+arcs; `setup_falling` / `hold_falling` of D, D_N (SE, SI, SI_N) against CLK,
+found by bisection on the extracted netlist after the previous capture that
+is worst for the search (the master keeps a trace of the cycle before);
+`recovery_falling` / `removal_falling` of RESET_B; minimum pulse widths of
+CLK high and low and of RESET_B low. A search that finds no failure inside
+its window (+-600 ps and half the two ramps) gives the window's end, the
+safe side. Every entry type is measured again at three points by an
+independent bench (`python3 -m qs.signoff.arc_flop`, reports/arc_flop.md).
+
 ## Equalised SABL: what the extracted cells show
 
 The die's question: does SABL stay data-independent once n1 and n2 are

@@ -15,10 +15,10 @@ E: energy per cycle from VDD (100 ps before a CLK rise to as long before the nex
 | sg13g2_dfrbp_1 | typ | 500 | 50.37 [26.93..74.56] | 1.89 | 52.25 | 52.17 | 0.6388 | 0.3604 | 219.1 / 211.8 | n/a | 52.6 | ok |
 | sg13g2_dfrbp_1 | slow | 100 | 40.57 [21.64..60.41] | 1.55 | 42.12 | 42.08 | 0.6418 | 0.3609 | 340.1 / 335.0 | n/a | 52.6 | ok |
 | sg13g2_dfrbp_1 | slow | 500 | 40.47 [21.63..60.20] | 1.54 | 42.01 | 41.97 | 0.6407 | 0.3601 | 340.3 / 335.3 | n/a | 52.6 | ok |
-| qs_saffsc_1 | typ | 100 | 35.54 [35.44..35.65] | 1.73 | 37.26 | 37.26 | 0.0060 | 0.0024 | 138.6 / 138.6 | 0.6 | 83.5 | ok |
-| qs_saffsc_1 | typ | 500 | 34.73 [34.62..34.85] | 1.65 | 36.37 | 36.36 | 0.0064 | 0.0022 | 136.5 / 136.5 | 0.3 | 83.5 | ok |
-| qs_saffsc_1 | slow | 100 | 28.62 [28.52..28.73] | 1.40 | 30.02 | 30.01 | 0.0073 | 0.0029 | 220.0 / 220.0 | 0.9 | 83.5 | ok |
-| qs_saffsc_1 | slow | 500 | 27.47 [27.40..27.57] | 1.29 | 28.76 | 28.75 | 0.0063 | 0.0020 | 215.4 / 215.3 | 1.4 | 83.5 | ok |
+| qs_saffsc_1 | typ | 100 | 75.56 [75.32..75.75] | 1.69 | 77.25 | 77.25 | 0.0057 | 0.0022 | 257.7 / 257.7 | 0.3 | 83.5 | ok |
+| qs_saffsc_1 | typ | 500 | 69.84 [69.52..70.09] | 1.46 | 71.30 | 71.27 | 0.0082 | 0.0029 | 264.6 / 264.6 | 7.4 | 83.5 | ok |
+| qs_saffsc_1 | slow | 100 | 62.70 [62.27..63.24] | 1.52 | 64.22 | 64.16 | 0.0154 | 0.0054 | 424.5 / 424.5 | 0.5 | 83.5 | ok |
+| qs_saffsc_1 | slow | 500 | 49.24 [41.98..50.84] | 1.06 | 50.30 | 51.24 | 0.1742 | 0.0439 | 858.9 / 776.5 | 1013.9 | 83.5 | WRONG |
 | sg13g2_sdfbbp_1 | typ | 100 | 53.31 [27.33..82.30] | 2.10 | 55.41 | 55.06 | 0.6679 | 0.3924 | 365.5 / 312.3 | n/a | 63.5 | ok |
 | sg13g2_sdfbbp_1 | typ | 500 | 53.24 [27.31..82.14] | 2.10 | 55.34 | 54.99 | 0.6675 | 0.3919 | 365.6 / 312.5 | n/a | 63.5 | ok |
 | sg13g2_sdfbbp_1 | slow | 100 | 42.82 [22.06..65.49] | 1.71 | 44.53 | 44.32 | 0.6631 | 0.3908 | 578.4 / 492.4 | n/a | 63.5 | ok |
@@ -47,21 +47,21 @@ E: energy per cycle from VDD (100 ps before a CLK rise to as long before the nex
 | flip-flop clk->Q fall <= sg13g2_dfrbp_1: qs_saffr_1 slow 500 MHz | NO |
 | flip-flop area <= 1.2 x sg13g2_sdfbbp_1: qs_saffsc_1 | NO |
 | flip-flop NED <= 2 %: qs_saffsc_1 typ 100 MHz | yes |
-| flip-flop energy per cycle <= sg13g2_dfrbp_1 random data: qs_saffsc_1 typ 100 MHz | yes |
+| flip-flop energy per cycle <= sg13g2_dfrbp_1 random data: qs_saffsc_1 typ 100 MHz | NO |
 | flip-flop clk->Q rise <= sg13g2_sdfbbp_1: qs_saffsc_1 typ 100 MHz | yes |
 | flip-flop clk->Q fall <= sg13g2_sdfbbp_1: qs_saffsc_1 typ 100 MHz | yes |
 | flip-flop NED <= 2 %: qs_saffsc_1 typ 500 MHz | yes |
-| flip-flop energy per cycle <= sg13g2_dfrbp_1 random data: qs_saffsc_1 typ 500 MHz | yes |
+| flip-flop energy per cycle <= sg13g2_dfrbp_1 random data: qs_saffsc_1 typ 500 MHz | NO |
 | flip-flop clk->Q rise <= sg13g2_sdfbbp_1: qs_saffsc_1 typ 500 MHz | yes |
 | flip-flop clk->Q fall <= sg13g2_sdfbbp_1: qs_saffsc_1 typ 500 MHz | yes |
 | flip-flop NED <= 2 %: qs_saffsc_1 slow 100 MHz | yes |
-| flip-flop energy per cycle <= sg13g2_dfrbp_1 random data: qs_saffsc_1 slow 100 MHz | yes |
+| flip-flop energy per cycle <= sg13g2_dfrbp_1 random data: qs_saffsc_1 slow 100 MHz | NO |
 | flip-flop clk->Q rise <= sg13g2_sdfbbp_1: qs_saffsc_1 slow 100 MHz | yes |
 | flip-flop clk->Q fall <= sg13g2_sdfbbp_1: qs_saffsc_1 slow 100 MHz | yes |
-| flip-flop NED <= 2 %: qs_saffsc_1 slow 500 MHz | yes |
-| flip-flop energy per cycle <= sg13g2_dfrbp_1 random data: qs_saffsc_1 slow 500 MHz | yes |
-| flip-flop clk->Q rise <= sg13g2_sdfbbp_1: qs_saffsc_1 slow 500 MHz | yes |
-| flip-flop clk->Q fall <= sg13g2_sdfbbp_1: qs_saffsc_1 slow 500 MHz | yes |
+| flip-flop NED <= 2 %: qs_saffsc_1 slow 500 MHz | NO |
+| flip-flop energy per cycle <= sg13g2_dfrbp_1 random data: qs_saffsc_1 slow 500 MHz | NO |
+| flip-flop clk->Q rise <= sg13g2_sdfbbp_1: qs_saffsc_1 slow 500 MHz | NO |
+| flip-flop clk->Q fall <= sg13g2_sdfbbp_1: qs_saffsc_1 slow 500 MHz | NO |
 
 ## Energy per pattern from VDD, mean (fJ)
 
@@ -75,10 +75,10 @@ E: energy per cycle from VDD (100 ps before a CLK rise to as long before the nex
 | sg13g2_dfrbp_1 | typ | 500 | 26.93 | 27.11 | 73.88 | 50.29 | 50.41 |
 | sg13g2_dfrbp_1 | slow | 100 | 21.64 | 21.77 | 59.56 | 40.53 | 40.56 |
 | sg13g2_dfrbp_1 | slow | 500 | 21.63 | 21.77 | 59.35 | 40.42 | 40.47 |
-| qs_saffsc_1 | typ | 100 | 35.44 | 35.44 | 35.62 | 35.53 | 35.54 |
-| qs_saffsc_1 | typ | 500 | 34.67 | 34.63 | 34.80 | 34.72 | 34.73 |
-| qs_saffsc_1 | slow | 100 | 28.53 | 28.52 | 28.70 | 28.61 | 28.62 |
-| qs_saffsc_1 | slow | 500 | 27.45 | 27.41 | 27.51 | 27.46 | 27.48 |
+| qs_saffsc_1 | typ | 100 | 75.32 | 75.42 | 75.72 | 75.57 | 75.55 |
+| qs_saffsc_1 | typ | 500 | 70.06 | 69.96 | 69.66 | 69.81 | 69.85 |
+| qs_saffsc_1 | slow | 100 | 62.68 | 62.29 | 62.95 | 62.64 | 62.72 |
+| qs_saffsc_1 | slow | 500 | 46.07 | 50.52 | 50.29 | 50.16 | 48.89 |
 | sg13g2_sdfbbp_1 | typ | 100 | 28.82 | 28.74 | 78.64 | 52.94 | 53.34 |
 | sg13g2_sdfbbp_1 | typ | 500 | 28.83 | 28.75 | 78.49 | 52.87 | 53.28 |
 | sg13g2_sdfbbp_1 | slow | 100 | 23.19 | 23.13 | 63.06 | 42.58 | 42.83 |
