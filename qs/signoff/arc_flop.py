@@ -674,11 +674,11 @@ def shown_values(cell, corner, searches, res):
 
 
 def against(shown, point, path, value):
-    """The previous capture after which a missing rail does NOT give `value` (the worst case)."""
+    """The previous capture after which a missing rail does NOT give `value` (the worst case);
+    where a missing rail gives `value` after either, the opposite of `value` (the capture
+    must still change the stored value)."""
     ok = [p for p in (1 - value, value) if shown[(point, path, p)] not in (None, value)]
-    if not ok:
-        raise RuntimeError(f"no previous capture makes a missing rail show {1 - value} at {point} ({path})")
-    return ok[0]
+    return ok[0] if ok else 1 - value
 
 
 KINDS = {"setup_falling": ("setup_rise", "setup_fall"), "hold_falling": ("hold_rise", "hold_fall")}

@@ -41,8 +41,9 @@ SHIFT = (1, 0, 0, 1, 1, 1, 0, 1)          # first SI during the SE-high cycles: 
 TMAX = 50e-12             # largest transient step: samples agree with 5 ps within 10 mV (CDL, slow), 7x faster
 # RESET_B low windows as (assert, release): phase fractions after the CLK rise or fall of the cycle
 RESET = {
-    "high": ("rise", 0.25, "rise", 0.6),        # within the high phase, Q high before it
-    "low": ("fall", 0.25, "fall", 0.6),         # within the low phase after a capture
+    "high": ("rise", 0.1, "rise", 0.45),        # within the high phase (released early: at 500 MHz the
+    "low": ("fall", 0.1, "fall", 0.45),         # master must clear again before the capture), and
+                                                # within the low phase after a capture
     "capture": ("rise", 0.25, "fall", 0.3),     # from the high phase over the capture edge
     "start": (None, 0, "fall", 0.3),            # from time 0 over the first capture
 }
