@@ -209,6 +209,35 @@ def test_conditions_are_the_characterisers():
     assert arc_flop.SETTLE_PROBE * 1000 == liberty_flop.SETTLE and arc_flop.READ * 1000 == liberty_flop.READ
     assert arc_flop.RAIL == liberty_flop.RAIL and arc_flop.PROBE_LOAD == liberty_flop.PROBE_LOAD
     assert arc_flop.RESET_SHOW * 1000 == liberty_flop.RESET_SHOW
+    assert arc_flop.WINDOW * 1000 == liberty_flop.WINDOW_PS           # the search window (its end: a figure)
+    assert arc_flop.PROBE_TMAX == liberty_flop.PROBE_TMAX               # the probes' step (the boundaries move with it)
+    assert liberty_flop.SCAN_SLEWS[1] == liberty_flop.MPW_SLEW == liberty.MID   # pulse widths: middle slew
+
+
+def test_probe_starts_from_reset(cell):
+    """Every probe but recovery's starts with RESET_B low, released before the first CLK rise."""
+    rst = CELLS[cell]["reset"]
+    pin = CELLS[cell]["inputs"][0][0]
+    for kind in ("setup_rise", "hold_fall", "nodata", "mpw_high", "removal", "recovery"):
+        w, sl, checks = arc_flop.probe(cell, kind, pin if kind != "recovery" else rst, 0.0966, 0.0966, 1, 0)
+        s = arc_flop.Search(("t",), w, sl, checks, 0.0, 0.0, 1)
+        h = arc_flop.phase(arc_flop.ramp(0.0966), arc_flop.ramp(0.0966))
+        first = [t for t, p, lv in s.edges_at(0.0) if p == rst][0]
+        assert (first < h) == (kind != "recovery"), kind
+
+
+def test_setup_rise_rail_falls_with_precharge(cell):
+    """A setup-rise rail falls LAG after the CLK fall's ramp, or 1 ps after its own rise if later."""
+    pin = CELLS[cell]["inputs"][0][0]
+    w, sl, checks = arc_flop.probe(cell, "setup_rise", pin, 0.0966, 0.0966, 1, 0)
+    s = arc_flop.Search(("t",), w, sl, checks, -0.5, 0.5, 1)
+    r = arc_flop.ramp(0.0966)
+    h = arc_flop.phase(r, r)
+    for x in (0.1, -0.05, -0.4):
+        ed = [t for t, p, lv in s.edges_at(x) if p == pin]
+        rise, fall = ed[-2], ed[-1]
+        assert rise == pytest.approx(4 * h - x - r / 2)
+        assert fall == pytest.approx(max(4 * h + r / 2 + arc_flop.LAG, rise + r + 0.001))
 
 
 @pytest.mark.parametrize("kind, before", [("setup_rise", True), ("setup_fall", True), ("hold_rise", False),

@@ -176,9 +176,11 @@ def test_against_the_bias():
 
 
 def test_resolution():
-    """Bisection stops at 2 ps plus 1 % of the two ramps."""
+    """Bisection stops at 2 ps plus 0.1 % of the two ramps (the figure, the bracket's passing end,
+    lies at most that far above the boundary: well inside the bench's 5 ps / 5 %)."""
     assert lf.resolution(0, 0) == pytest.approx(2.0)
-    assert lf.resolution(100, 300) == pytest.approx(6.0)
+    assert lf.resolution(100, 300) == pytest.approx(2.4)
+    assert lf.resolution(2105, 2105) < 5.0 * 1.3
 
 
 def test_probe_edges_and_checks(cell):

@@ -22,9 +22,12 @@ of qs.signoff.arc, the gates' independent bench, are reused).
 
 Conditions (this bench's own; the timing discipline of cdl/qs_saffr_1.cdl)
 ----------------------------------------------------------------------------
-- Data rails rise LAG after the CLK rise's 50 % point and fall LAG after the CLK fall's
-  ramp has ended (an SABL gate's precharge delay), at DATA_SLEW. RESET_B and SE move at
-  DATA_SLEW too where they are not the timed pin.
+The quantities are the ones the characteriser defines (the .lib header states them); where
+the two benches once defined one differently, the definition a library user needs was chosen
+and both state it (marked * below).
+- Data rails rise LAG after the CLK rise's ramp has ended and fall LAG after the CLK fall's
+  ramp has ended (an SABL gate's evaluation and precharge delays), at DATA_SLEW. RESET_B and
+  SE move at DATA_SLEW too where they are not the timed pin.
 - Delays: input 50 % to output 50 %; transitions 20 % to 80 %; ngspice `meas WHEN ...
   CROSS=1` (the edge is filed as rise or fall by the output's levels, so a swapped table
   shows as a disagreement); each crossing must lie in its phase.
@@ -32,22 +35,45 @@ Conditions (this bench's own; the timing discipline of cdl/qs_saffr_1.cdl)
   released before the first cycle), captures p, then v, then n = !v; the measured cycle is
   the one that shows v (its CLK rise: v's output rises; its CLK fall: it falls back) while p
   was shown the cycle before and n is being captured. Entry = worst over (p, v).
+  * The CLK low phase before the measured cycle lasts LOW_STATIC longer: the master has been
+    static a long time (as after any long low phase). A short low phase evaluates faster
+    (4 % at slow, light): the long one is the worst case, the one a table must hold.
 - Clear arcs: a flop showing 1 (CLK high, Q high, previous capture 0 or 1) gets RESET_B
   falling once Q has settled: Q falls (cell_fall), Q_N rises (cell_rise).
 - Internal energy: supply energy of the edge's phase (from its start to the next phase's
   start) minus C*V^2 on a rising output, from an in-circuit charge meter.
+  * RESET_B -> Q_N (rise_power): RESET_B low with CLK high draws a static current (the reset
+    fights the master), a leakage state of its own (when "CLK&!RESET_B"): the energy stops
+    when Q_N has settled within STATIC_AT of VDD; the static current after that (read over
+    the phase's last STATIC_W) is not the edge's. Counted in, the figure grew with the
+    phase's length (0.70 pJ instead of 0.29 at slow, heavy).
 - Constraints and pulse widths: BISECTION on one edge time x per search. Each probe is one
-  transient started in a known state: the DC point with CLK high and the flop showing the
-  previous capture p (.ic on Q, Q_N and the slave's sense nodes, the master cleared), the
-  previous capture being the opposite of the one tested (the worst case). CLK falls
-  (capture), stays low LOW_PHASE, rises; PASS when, JUDGE after the rise ramp, the output of
-  the right value is above PASS_HI and the other below PASS_LO. The searches of one cell,
-  corner, table point and p run in one ngspice process whose control loop does the
-  bisection (alter of the PULSE sources, tran, meas, if); ROUNDS probes each, the bracket
-  centred on the .lib's figure (+-max(BRACKET_REL of it, BRACKET_ABS)); without a .lib
-  figure a wide bracket and WIDE_ROUNDS. A figure at a bracket end is reported as outside.
+  transient:
+  * started from a reset: RESET_B low at the DC point (every other input low, SE high on
+    the SI path), released half a phase before the first CLK rise (recovery: released by
+    the searched edge only); the master's inner nodes keep a trace of the cycles before, so
+    the start is part of the definition. Then a lead-in capture of the previous value p
+    (CLK falls at 2h), the cycle showing it, the capture under test (CLK falls at 4h), the
+    readout evaluation (CLK rises at 5h); h = LAG + SETTLE_PROBE + 2 (CLK ramp + pin ramp).
+  p is the previous capture after which a missing rail does NOT give the value wanted (the
+  no-data probes find it, per point and pair), else the opposite value ('against': the worst
+  case). PASS when, READ after the readout CLK rise's 50 % point, the output of the right
+  value is within RAIL of VDD and the other within RAIL of 0 (and the pulse widths' own
+  checks, below). The searches of one cell, corner, table point and p run in one ngspice
+  process whose control loop does the bisection (alter of the PULSE sources, tran, meas,
+  if); ROUNDS probes each, the bracket centred on the .lib's figure (+-max(BRACKET_REL of
+  it, BRACKET_ABS)); without a .lib figure the whole window and WIDE_ROUNDS.
+  * The search window: offsets +-(WINDOW + half the two ramps), CLK phases from one CLK ramp
+    to the probe's phase h, RESET_B pulses from one ramp to SETTLE_PROBE; brackets never
+    leave it. A figure whose every probe passed down to the window's lower end IS that end
+    (the earliest offset or shortest pulse the probe cycle expresses; a conservative figure:
+    the cell needs no more), as the characteriser's; a figure beyond any other bracket end
+    is reported as outside.
   x is defined so that larger x passes:
-    setup rise  (rail r): r rises x before the CLK fall (50 % points); value(r) captured
+    setup rise  (rail r): r rises x before the CLK fall (50 % points); value(r) captured;
+                        * r falls with the precharge (LAG after the CLK fall's ramp), or 1 ps
+                          after its rise ramp where it rose later (an SABL rail never stays
+                          high through the precharge)
     setup fall  (rail r): r was high, falls x before the CLK fall, its partner high; the
                           partner's value captured
     hold  fall  (rail r): r high, falls x after the CLK fall; value(r) captured
@@ -56,15 +82,35 @@ Conditions (this bench's own; the timing discipline of cdl/qs_saffr_1.cdl)
         SE moves x after it, the previously selected pair's value (D and SI pairs opposite)
     recovery (RESET_B rise, x before the CLK fall): D = 1 captured
     removal  (RESET_B rise, x after the CLK fall): 0 captured (the reset still wins)
-    CLK low: a low pulse of width x (50 % to 50 %) captures the value (opposite of p)
-    CLK high: a high pulse of width x, after a capture v, then a capture of !v: v's output
-              rises above VDD/2 in the pulse and !v is shown at the next evaluation
-    RESET_B low (CLK low, 1 captured): a pulse of width x; 0 shown at the next evaluation
-- Pin capacitance: the charge a pin's source gives over the phase in which it alone moves,
-  / VDD, worst over the instances (data rails rising with CLK high and falling with CLK low,
-  CLK edges in every (p, v), RESET_B and SE edges with CLK high and low).
+    CLK high: the evaluation showing p is a high pulse of width x (50 % to 50 %): p's outputs
+              at their rails (RAIL) at the CLK fall's 50 % point, and the capture of the
+              opposite value right at the readout
+    CLK low:  the low phase of the capture under test is x: both outputs back to 0 (RAIL) at
+              the CLK rise's 50 % point, and the value (opposite of p) right at the readout
+    RESET_B low: a pulse of width x while CLK is low after a capture of 1 (LAG after the
+              rails fell): 0 shown at the readout; or * while the slave shows 1 (RESET_SHOW
+              after the CLK rise): Q, Q_N at 0, 1 (RAIL) at the CLK fall's 50 % point and the
+              capture under test (1, from its rails) right at the readout (a capture without
+              rails, outside the discipline, showed the master's trace of earlier cycles,
+              not the pulse's work); entry = the worse of the two
+  * Pulse widths at the middle slew (CLK and RESET_B, the slew of the pin capacitances): a
+    scalar figure; at the fastest slew (the cell's own limit) it is short for any slower
+    clock (16 % at slow).
+- Pin capacitance: the charge a pin's source gives from OFFSET/2 before its ramp to CAP_WIN
+  after it, / VDD, at the middle slew with the lightest load, worst over the instances (data
+  rails rising with CLK high and falling with CLK low, CLK edges in every (p, v), RESET_B
+  and SE edges with CLK high and low).
+  * The pin moves alone in a settled cell: CAP_GAP after the CLK ramp, every internal node
+    at rest (the pin's own capacitance, as the gates' "each rail moving alone"). A rail
+    moving LAG after the CLK edge meets the master still moving and gives more (D rising,
+    slow: 1.9 fF instead of 1.34): the CLK edge's charge, not the pin's.
 - Leakage: each `when` state of the .lib held at its pin levels after a capture of each
-  value; supply current at the end of a settled transient.
+  value (a state that does not fix the stored value: the mean over both); supply current
+  at the end of a settled transient.
+  * cell_leakage_power: the mean over the states with RESET_B high (normal operation). The
+    RESET_B-low states draw a static current (the reset fights the master latch, 70 uW at
+    slow): their own `when` states weight it by the design's reset probability; in the
+    default figure it would count a held reset as 2 states in 5.
 
 Tolerances (x: the bench's figure, the reference; y: the .lib's)
 ----------------------------------------------------------------
@@ -72,7 +118,8 @@ Tolerances (x: the bench's figure, the reference; y: the .lib's)
   internal energy                              |y - x| <= max(5 % of |x|, E_FLOOR = 0.5 fJ)
   pin capacitance, leakage                     |y - x| <= 10 % of |x|
 The time floor is the issue's (5 ps); it also covers the bisection's resolution (ROUNDS
-probes over +-BRACKET_ABS: 0.3 ps) and the difference of the two benches' low-phase lengths
+probes over +-BRACKET_ABS: 0.8 ps; a figure at the window's lower end: half the last bracket
+above it, 3 to 11 ps, inside 5 % of those figures) and the difference of the two benches' low-phase lengths
 (a metastable capture resolves exponentially, so a longer low phase moves the boundary by
 well under a picosecond). Energy and pin capacitance: the same tolerances as the gates'
 bench (qs.signoff.arc), for the same reasons: the two benches integrate charges with
@@ -87,6 +134,8 @@ corner, qs_saffsc_1 84.
 
 What this bench found on the schematic (CDL, typ), before the .lib had flip-flop groups
 ------------------------------------------------------------------------------------------
+(Since then the probes start from a reset and a figure at the window's lower end is that end;
+the figures below are the record of that first run.)
 - hold_falling fall_constraint of every rail lies below any bracket the cycle holds (light
   -231 ps, middle -749 ps, heavy -4.38 ns: every probe passed): the master's floating inner
   nodes keep the value of a rail that was high for only ~50 ps of the evaluation phase, so a
@@ -124,13 +173,19 @@ SETTLE_PROBE = 1.0       # ns of settling in each CLK phase of a probe
 WINDOW = 0.6             # ns: the widest bracket is +-(WINDOW + half the two ramps), as the characteriser's
 RESET_SHOW = 0.6         # ns after the CLK rise ramp: a reset pulse during the evaluation
 QUIET = 0.3              # (of VDD) an output that must not move stays below this
+STATIC_W = 0.3           # ns: RESET_B low's static supply current is read over the clear phase's last STATIC_W
+LOW_STATIC = 12.0        # ns more in the CLK low phase before the measured cycle: the master held
+                         # static (a short low phase evaluates faster: 4 % at slow), the worst case
+CLEAR_SETTLE = 2.0       # ns more in a clear instance's high phase: the output settles within STATIC_AT first
+STATIC_AT = 0.01         # (of VDD) the clear energy stops at the output's settling this close to its rail
 SETTLED = 0.05           # (of VDD) an output ends a phase this close to its rail
 LO, HI = 0.2, 0.8        # slew thresholds
 PROBE_LOAD = 0.0234      # pF on each output in the probes
 ROUNDS, WIDE_ROUNDS = 5, 12
 BRACKET_REL, BRACKET_ABS = 0.3, 0.025   # +- around the .lib's figure (ns)
 SOLVER = ("trap", 1e-3)
-PROBE_TMAX = 0.1         # ns: a coarser step lets the sense amplifier resolve wrong in ngspice
+PROBE_TMAX = 0.03        # ns: a coarser step lets the sense amplifier resolve wrong in ngspice (at 0.1 ns
+                         # hold boundaries moved by 5 to 10 ps; 0.03 ns gives the 0.01 ns outcomes)
 CQ_SUP, RQ_SUP = 1e-12, 1e9
 CQ_PIN, RQ_PIN = 1e-15, 1e12
 REPORT = paths.REPORTS / "arc_flop.md"
@@ -234,15 +289,18 @@ def header(corner, netlist, title, solver=SOLVER):
 # ---- CLK and clear arcs: one run per (cell, corner, point) -------------------------------------
 class Cycles:
     """CLK cycles after a reset lead-in: cycle k rises at rise(k), falls at fall(k); each phase
-    lasts OFFSET + CLK ramp + settle (+ `extra` in the measured cycle's high phase)."""
+    lasts OFFSET + CLK ramp + settle (+ `extra` in the measured cycle's high phase, + `low_extra`
+    in the low phase before it)."""
 
-    def __init__(self, rc, load, extra=0.0, measured=3):
-        self.rc, self.phase, self.extra, self.measured = rc, OFFSET + rc + settle(load), extra, measured
+    def __init__(self, rc, load, extra=0.0, measured=3, phase=None, low_extra=0.0):
+        self.rc, self.extra, self.measured, self.low_extra = rc, extra, measured, low_extra
+        self.phase = phase if phase is not None else OFFSET + rc + settle(load)
         self.t0 = OFFSET + ramp(DATA_SLEW) + OFFSET          # RESET_B released before it
 
     def start(self, k):
         """Start of cycle k's high phase (cycles from 1)."""
-        return self.t0 + (k - 1) * 2 * self.phase + (self.extra if k > self.measured else 0.0)
+        return (self.t0 + (k - 1) * 2 * self.phase + (self.extra if k > self.measured else 0.0)
+                + (self.low_extra if k >= self.measured else 0.0))
 
     def rise(self, k):
         return self.start(k) + OFFSET
@@ -291,8 +349,8 @@ def timing_deck(cell, corner, netlist, slew, load, solver=SOLVER):
     stops = []
     insts = []
     for kind, p, v, n in timing_instances(cell):
-        extra = OFFSET + rc + settle(load) if kind == "clear" else 0.0
-        cyc = Cycles(rc, load, extra)
+        extra = OFFSET + rc + settle(load) + CLEAR_SETTLE if kind == "clear" else 0.0
+        cyc = Cycles(rc, load, extra, low_extra=LOW_STATIC)
         edges = reset_release(cell) + clk_edges(cell, cyc, 3)
         for k, val in ((1, p), (2, v), (3, n)):
             edges += capture_edges(cell, cyc, k, val)
@@ -327,6 +385,11 @@ def timing_deck(cell, corner, netlist, slew, load, solver=SOLVER):
                      f"meas tran qa{e}_{i} FIND v(qm_{i}) AT={a:.6f}n", f"meas tran qb{e}_{i} FIND v(qm_{i}) AT={b:.6f}n"]
             for lvl, f in (("20", LO), ("50", 0.5), ("80", HI)):
                 meas.append(f"meas tran o{lvl}{e}_{i} WHEN v({node})={f * vdd:g} CROSS=1 TD={a:.6f}n")
+            if what == "clear":     # the static current of RESET_B low, and when the output has settled
+                rises = o == out_of(cell, 0)
+                meas += [f"meas tran qs{e}_{i} FIND v(qm_{i}) AT={b - STATIC_W:.6f}n",
+                         f"meas tran os{e}_{i} WHEN v({node})={(1 - STATIC_AT if rises else STATIC_AT) * vdd:g} "
+                         f"CROSS=1 TD={a:.6f}n"]
         other = outs[out_of(cell, 1 - v)]
         if kind == "clk":      # the other output stays low through the measured cycle
             meas.append(f"meas tran oth_{i} MAX v({other}) FROM={cyc.start(3):.6f}n TO={cyc.end(3):.6f}n")
@@ -371,6 +434,13 @@ def timing_records(cell, corner, load, plan, m):
             rise = lb > la
             dq = (get(f"qb{e}") - get(f"qa{e}")) * CQ_SUP
             energy = (dq * vdd - (load * 1e-12 * vdd * vdd if rise else 0.0)) * 1e12
+            if what == "clear":     # RESET_B low with CLK high: a static current once the slave has
+                t_s = get(f"os{e}") * 1e9                                  # flipped (a leakage state)
+                static = (get(f"qb{e}") - get(f"qs{e}")) * CQ_SUP / STATIC_W   # C per ns
+                if not a < t_s < b - STATIC_W:
+                    errors.append(f"{where}: {o} settles within {STATIC_AT:g} VDD only at {t_s:.3f} ns "
+                                  f"(the static current is read from {b - STATIC_W:.3f} ns)")
+                energy -= static * (b - t_s) * vdd * 1e12
             recs.append(dict(kind=x["kind"], p=x["p"], v=x["v"], n=x["n"], pin=pin, out=o, edge=what,
                              out_rise=rise, delay=t50 - t_in, trans=abs(t80 - t20), energy=energy))
     return recs, errors
@@ -393,14 +463,32 @@ class Lin:
         return f"({self.a:.6f} + {self.b:g} * x) * 1e-9" if self.b else f"{self.a * 1e-9:.6e}"
 
 
+class LinMax:
+    """The later of two edge times (Lin), e.g. a rail that falls with the precharge or, when it
+    rose later than that, right after its rise."""
+
+    def __init__(self, p, q):
+        self.p, self.q = p, q
+
+    def __add__(self, d):
+        return LinMax(self.p + d, self.q + d)
+
+    def at(self, x):
+        return max(self.p.at(x), self.q.at(x))
+
+    def expr(self):
+        a, b = self.p.expr(), self.q.expr()
+        return f"(({a}) + ({b}) + abs(({a}) - ({b}))) / 2"
+
+
 class Search:
     """One bisection of x in [lo, hi] (x larger passes). waves {pin: [(rise, fall)]}: Lin ramp
     starts, rise None = high from the start, fall None = high to the end; slews {pin: ns}.
     PASS: every check (time ns, output, level) reads the output within RAIL of its level."""
 
-    def __init__(self, key, waves, slews, checks, lo, hi, rounds):
+    def __init__(self, key, waves, slews, checks, lo, hi, rounds, floor=None):
         self.key, self.waves, self.slews, self.checks = key, waves, slews, checks
-        self.lo, self.hi, self.rounds = lo, hi, rounds
+        self.lo, self.hi, self.rounds, self.floor = lo, hi, rounds, floor
 
     def stop(self):
         return max(t for t, _, _ in self.checks) + OFFSET
@@ -415,15 +503,16 @@ class Search:
         return sorted(out)
 
 
-def bracket(lib_value, wide, floor=None):
+def bracket(lib_value, wide):
     """(lo, hi, rounds): +-max(BRACKET_REL, BRACKET_ABS) around the .lib's figure, else
-    `wide` = (lo, hi); lo at least `floor`."""
+    `wide` = (lo, hi), the search window; never beyond the window's ends (a figure whose
+    every probe passed down to the window's lower end is that end, see `figure`)."""
     if lib_value is None:
         (lo, hi), rounds = wide, WIDE_ROUNDS
     else:
         d = max(BRACKET_REL * abs(lib_value), BRACKET_ABS)
         lo, hi, rounds = lib_value - d, lib_value + d, ROUNDS
-    return (lo if floor is None else max(lo, floor)), hi, rounds
+    return max(lo, wide[0]), min(hi, wide[1]), rounds
 
 
 class Edges:
@@ -433,7 +522,7 @@ class Edges:
         self.cell, self.start, self.e = cell, dict(start), {p: [] for p in input_pins(cell)}
 
     def add(self, pin, t50, level, rmp):
-        self.e[pin].append((t50 if isinstance(t50, Lin) else Lin(t50), level, rmp))
+        self.e[pin].append((t50 if isinstance(t50, (Lin, LinMax)) else Lin(t50), level, rmp))
 
     def waves(self):
         """{pin: [(rise ramp start or None, fall ramp start or None)]}."""
@@ -474,12 +563,12 @@ def probe(cell, kind, pin, cs, ds, value, prev):
     rc, rd = ramp(cs), ramp(ds)
     h = phase(rc, rd)
     path = "SI" if (pin in dict(scan_pairs(cell)).get("SI", ()) or (pin == se and kind.endswith("fall"))) else "D"
-    start = {p: int(p == rst) for p in input_pins(cell)}
-    if path == "SI":
-        start[se] = 1
-    if kind == "recovery":
-        start[rst] = 0
-    ed = Edges(cell, start)
+    start = {p: 0 for p in input_pins(cell)}                   # a defined start: RESET_B low at the
+    if path == "SI":                                           # DC point, released half a phase before
+        start[se] = 1                                          # the first CLK rise (recovery: released
+    ed = Edges(cell, start)                                    # by the searched edge)
+    if kind != "recovery":
+        ed.add(rst, h / 2, 1, rd)
     up = lambda t: t + rc / 2 + LAG + rd / 2
     f1, r2 = Lin(4 * h), Lin(5 * h)
     if kind == "mpw_high":
@@ -502,9 +591,9 @@ def probe(cell, kind, pin, cs, ds, value, prev):
     checks = [(read, q, value), (read, qn, 1 - value)]
     if kind in ("setup_rise", "hold_fall", "setup_fall", "hold_rise") and pin != se:
         partner = rail(cell, path, 1 - rail_value(cell, pin))
-        if kind == "setup_rise":           # x before the fall; falls with the rails (or right after)
-            ed.add(pin, Lin(4 * h, -1), 1, rd)
-            ed.add(pin, Lin(max(up(4 * h), 4 * h + WIDE_LO(rc, rd) + rd + 0.001)), 0, rd)
+        if kind == "setup_rise":           # x before the fall; falls with the rails' precharge (LAG
+            ed.add(pin, Lin(4 * h, -1), 1, rd)                  # after the CLK fall) or, when it rose
+            ed.add(pin, LinMax(Lin(up(4 * h)), Lin(4 * h + rd + 0.001, -1)), 0, rd)   # later, 1 ps after its rise
         elif kind == "hold_fall":
             ed.add(pin, up(3 * h), 1, rd)
             ed.add(pin, Lin(4 * h, 1), 0, rd)
@@ -533,10 +622,12 @@ def probe(cell, kind, pin, cs, ds, value, prev):
     elif kind == "mpw_low":
         normal(rail(cell, path, value))
         checks += [(r2, q, 0), (r2, qn, 0)]
-    elif kind == "mpw_reset_eval":                             # the slave shows 1, the pulse stores 0:
-        t = 3 * h + rc / 2 + RESET_SHOW                        # the readout shows 0
-        ed.add(rst, t, 0, rd)
+    elif kind == "mpw_reset_eval":                             # the slave shows 1, the pulse clears it:
+        t = 3 * h + rc / 2 + RESET_SHOW                        # 0 at the CLK fall; then `value` captured
+        ed.add(rst, t, 0, rd)                                  # from its rails and shown at the readout
         ed.add(rst, Lin(t, 1), 1, rd)
+        normal(rail(cell, path, value))
+        checks += [(f1, q, 0), (f1, qn, 1)]
     elif kind == "mpw_reset_low":                              # 1 stored, CLK low, the pulse stores 0
         normal(rail(cell, path, 1))
         t = up(4 * h) + rd + LAG
@@ -560,7 +651,7 @@ def wide(kind, rc, rd):
     if kind in ("mpw_high", "mpw_low"):
         return rc, phase(rc, rd)
     if kind.startswith("mpw_reset"):
-        return rd / 2, SETTLE_PROBE
+        return rd, SETTLE_PROBE
     return -WIDE_LO(rc, rd), WIDE_LO(rc, rd)
 
 
@@ -698,8 +789,9 @@ def search_jobs(cell, g, slews, shown):
             path = "SI" if (pin in dict(scan_pairs(cell)).get("SI", ()) or (pin == se and kind.endswith("fall"))) else "D"
             prev = against(shown, point, path, value)
         w, sl, ch = probe(cell, kind, pin, cs, ds, value, prev)
-        lo, hi, rounds = bracket(lib_value, wide(kind, rc, rd), rc if kind.startswith("mpw") else None)
-        out.append(Search(key, w, sl, ch, lo, hi, rounds))
+        win = wide(kind, rc, rd)
+        lo, hi, rounds = bracket(lib_value, win)
+        out.append(Search(key, w, sl, ch, lo, hi, rounds, win[0]))
 
     for name, k in zip(POINTS, range(3)):
         sl = slews[k]
@@ -725,9 +817,9 @@ def search_jobs(cell, g, slews, shown):
     for kind, attr in (("mpw_high", "min_pulse_width_high"), ("mpw_low", "min_pulse_width_low")):
         for v in (1, 0):
             add((clk, attr, v), kind, clk, mid, mid, v, 1 - v, lib_mpw(g, clk, attr), "middle")
-    for kind, prev in (("mpw_reset_eval", 1), ("mpw_reset_low", 0)):
-        add((rst, "min_pulse_width_low", kind), kind, rst, mid, mid, 0, prev, lib_mpw(g, rst, "min_pulse_width_low"),
-            "middle")
+    for kind, value, prev in (("mpw_reset_eval", 1, 1), ("mpw_reset_low", 0, 0)):
+        add((rst, "min_pulse_width_low", kind), kind, rst, mid, mid, value, prev,
+            lib_mpw(g, rst, "min_pulse_width_low"), "middle")
     return out
 
 
@@ -757,8 +849,9 @@ def timing_group(g, pin, related, ttype):
 
 
 # ---- pin capacitance and leakage: one run per (cell, corner) ----------------------------------------
-CAP_GAP = 0.4       # ns between a CLK ramp's end and the rails' ramps in the capacitance run
-CAP_WIN = 0.4       # ns after a ramp's end: the charge window ends here
+CAP_GAP = 12.0      # ns between a CLK ramp's end and the rails' ramps in the capacitance run: every
+                    # node has settled after the CLK edge (the pin moves alone in a settled cell)
+CAP_WIN = 1.0       # ns after a ramp's end: the charge window ends here
 LEAK_T = (600.0, 1000.0)   # ns after the state is set: the supply current read twice (drift reported)
 
 
@@ -783,7 +876,8 @@ def cap_deck(cell, corner, netlist, slew, load):
     lines, meas, plan, stops = [], [], [], []
     insts = []
     for i, (path, p, v, extra) in enumerate(cap_instances(cell)):
-        cyc = Cycles(r, load, extra=(OFFSET + r + settle(load)) if extra else 0.0)
+        cyc = Cycles(r, load, extra=(OFFSET + r + settle(load)) if extra else 0.0,
+                     phase=OFFSET + r + CAP_GAP + r + CAP_WIN + OFFSET)
         rails = dict(scan_pairs(cell))[path]
         edges = reset_release(cell) + clk_edges(cell, cyc, 3)
         for k, val in ((1, p), (2, v), (3, 1 - v)):
@@ -943,7 +1037,7 @@ def _run(job):
         if kind == "nodata":
             out["shown"] = shown_values(cell, corner, searches, res)
         else:
-            out["searches"] = [dict(key=sr.key, bracket=(sr.lo, sr.hi), rounds=sr.rounds, **res[i])
+            out["searches"] = [dict(key=sr.key, bracket=(sr.lo, sr.hi), rounds=sr.rounds, floor=sr.floor, **res[i])
                                for i, sr in enumerate(searches)]
     else:
         slew, load, whens = args
@@ -1041,9 +1135,14 @@ def delays(d):
 
 def figure(s):
     """(figure, where): the middle of the bracket the probes left; where "inside", or "below" /
-    "above" when every probe passed / failed (the figure lies beyond that bracket end)."""
+    "above" when every probe passed / failed (the figure lies beyond that bracket end), or
+    "floor" when every probe passed and the bracket starts at the search window's lower end
+    (the earliest offset, or the shortest pulse, the probe cycle expresses: the figure is that
+    end, as the characteriser's; reported at the bench's resolution above it)."""
     outcomes = {ok for _, ok, _ in s["probes"]}
     where = "inside" if outcomes == {True, False} else "below" if outcomes == {True} else "above"
+    if where == "below" and s.get("floor") is not None and s["bracket"][0] <= s["floor"] + 1e-9:
+        where = "floor"
     return (s["lo"] + s["hi"]) / 2, where
 
 
@@ -1117,10 +1216,10 @@ def compare(res, lib_path, cells=None):
                                 bad.append(f"{cell} {pin.args} {tt} {tab.kind}: not measured by the bench")
                                 break
                             x, where = con[key]
-                            if where != "inside":
+                            if where not in ("inside", "floor"):
                                 bad.append(f"{cell} {pin.args} {tt} {tab.kind} {n}: the figure lies {where} the "
                                            f"bench's bracket around the .lib's {vals[k][k]:.4g} ns")
-                            row(tab.kind, f"{pin.args} {tt}", n, x, vals[k][k], where == "inside")
+                            row(tab.kind, f"{pin.args} {tt}", n, x, vals[k][k], where in ("inside", "floor"))
             for t in pin.find("internal_power"):
                 rel = t.attr("related_pin")
                 for tab in t.groups:
@@ -1142,9 +1241,9 @@ def compare(res, lib_path, cells=None):
                         bad.append(f"{cell} {pin.args} {kind}: not measured by the bench")
                         continue
                     x, where = con[key]
-                    if where != "inside":
+                    if where not in ("inside", "floor"):
                         bad.append(f"{cell} {pin.args} {kind}: the figure lies {where} the bench's bracket")
-                    row(kind, pin.args, "", x, float(pin.attr(kind)), where == "inside")
+                    row(kind, pin.args, "", x, float(pin.attr(kind)), where in ("inside", "floor"))
             if pin.attr("direction") == "input":
                 for a in CAP_KINDS:
                     if (pin.args, a) not in cp or pin.attr(a) is None:
@@ -1165,9 +1264,21 @@ def compare(res, lib_path, cells=None):
         if not lib_leak:
             bad.append(f"{cell}: no leakage_power states")
         elif g.attr("cell_leakage_power") is not None:
-            row("cell_leakage_power", "mean", "", sum(bench_leak.values()) / len(bench_leak),
-                float(g.attr("cell_leakage_power")))
+            normal = normal_states(cell, d["leak"])
+            if not normal:
+                bad.append(f"{cell}: no leakage state with {CELLS[cell]['reset']} high")
+            else:
+                row("cell_leakage_power", "mean", "", sum(normal.values()) / len(normal),
+                    float(g.attr("cell_leakage_power")))
     return rows, bad
+
+
+def normal_states(cell, leak):
+    """{when: pW} of the states with RESET_B high (normal operation): cell_leakage_power is their
+    mean. RESET_B held low draws a static current (the reset fights the master latch): a state
+    of its own, weighted by the user's own state probabilities, not part of the default figure."""
+    rst = CELLS[cell]["reset"]
+    return {w: v for w, v in leak.items() if when_levels(w).get(rst, 1) == 1}
 
 
 def failures(res, lib_path, cells=None):
@@ -1206,9 +1317,10 @@ def report(res, lib_dir=None, out=REPORT, source="pex"):
     lines += ["", "## The bench's own figures", "",
               "ns (times), fJ (internal energy), fF (capacitance), pW (leakage); tables at light / middle /",
               "heavy (delays: slew x load; constraints: the diagonal of pin slew x CLK slew); a figure marked",
-              "< or > lies beyond the bracket the bisection searched (every probe passed / failed).", "",
+              "< or > lies beyond the bracket the bisection searched (every probe passed / failed), = at the",
+              "search window's lower end (every probe passed down to it: the figure is that end).", "",
               "| cell | corner | entry | light | middle | heavy |", "|---|---|---|---|---|---|"]
-    mark = {"inside": "", "below": "<", "above": ">"}
+    mark = {"inside": "", "below": "<", "above": ">", "floor": "="}
     for cell, r in res.items():
         for corner, d in r.items():
             tim, pw = delays(d)

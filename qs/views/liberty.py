@@ -689,11 +689,27 @@ HEADER_NOTE = """\
                     smallest passing offset of a bisection: a pass is the
                     value shown at the next evaluation, outputs within 10 %
                     of their rails, after the previous capture that leaves a
-                    missing rail showing the other value (worst case).
+                    missing rail showing the other value (worst case). Every
+                    probe starts from a reset (RESET_B low at the DC point,
+                    released before the first CLK rise); rails move 150 ps
+                    after the CLK edges' ramps, a rail rising late falls with
+                    the precharge (or right after its rise). A figure at the
+                    search window's end (-(600 ps + half the two ramps)) is
+                    that end: the cell needs no more (conservative).
     CLK             clock; min_pulse_width_high/low: shortest phases with the
-                    value shown and the next capture right.
+                    value shown and the next capture right, at input slew
+                    {mid_slew} ns (RESET_B's min_pulse_width_low too: the
+                    worse of a pulse clearing an evaluation showing 1 (0 shown
+                    by the CLK fall, the next capture right) and one clearing
+                    a master holding 1 in CLK low (0 shown next); a pulse is
+                    at least one ramp; longer at slower slews).
+    CLK arcs        measured after a long CLK low phase (the master static:
+                    the slowest evaluation).
+  Flip-flop pin capacitance: each pin moving alone in a settled cell.
   Flip-flop leakage: RESET_B held low draws a static current (the reset
-  fights the master): its own when states.
+  fights the master): its own when states; cell_leakage_power is the mean
+  of the RESET_B-high states. RESET_B -> Q_N rise_power: the reset edge up
+  to Q_N settled, without the static current after it.
 """
 
 

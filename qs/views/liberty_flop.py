@@ -10,7 +10,9 @@ How the flip-flop is modelled (also stated in each .lib header):
     the CLK rise; that they return to 0 in precharge is the falling_edge arc, not the function.
   * CLK -> Q, Q_N: rising_edge (cell_rise, rise_transition: the evaluation showing the
     captured value) and falling_edge (cell_fall, fall_transition: the precharge). Each entry
-    is the worst over the value shown and the value shown the cycle before.
+    is the worst over the value shown and the value shown the cycle before. Every edge has a
+    phase of its own (HOLD after it): an evaluation follows a long CLK low phase, the master
+    static (a short low phase evaluates faster, 4 % at slow: the long one is the worst case).
   * RESET_B -> Q: clear, positive_unate, cell_fall; RESET_B -> Q_N: clear, negative_unate,
     cell_rise: RESET_B falls while the slave shows 1.
   * D, D_N (SE, SI, SI_N): setup_falling and hold_falling against CLK, rise_constraint = the
@@ -22,21 +24,40 @@ How the flip-flop is modelled (also stated in each .lib header):
                   r' rises normally:                               pass = r''s value
       hold rise   r' rose normally, r rises o after the CLK fall:  pass = r''s value
     SE rising selects SI, falling D (D and SI carry opposite values; each value tried).
+    A setup-rise rail falls with the precharge (LAG after the CLK fall), or 1 ps after its
+    rise where it rose later (an SABL rail never stays high through the precharge).
     A pass = the value shown at the next evaluation with Q and Q_N within RAIL of their rails.
+    Every probe starts from a reset (RESET_B low at the DC point, released half a phase
+    before the first CLK rise; recovery: released by the searched edge), then captures the
+    previous value: the master's inner nodes keep a trace of the cycles before, so the start
+    is part of the definition.
     The master's inner nodes keep a trace of the cycle before, so a capture with no data
     gives the previous value or its opposite depending on the cycle time and the corner
     (found by simulation): every search starts after the previous capture whose no-data
     outcome is the value NOT wanted (the worst case, `against`).
   * RESET_B: recovery_falling / removal_falling (rise_constraint: the release before / after
     the CLK fall; pass = 1 / 0 captured), min_pulse_width_low (the worst of a pulse while the
-    slave shows 1 and a pulse while CLK is low after a capture of 1).
+    slave shows 1: pass = Q, Q_N at 0, 1 (RAIL) at the CLK fall and the next capture, of 1,
+    right; and a pulse while CLK is low after a capture of 1: pass = 0 shown next). The
+    pulse in the evaluation is not judged by a capture without rails (outside the timing
+    discipline: its outcome is the master's trace of earlier cycles, not the pulse's work).
   * CLK: clock, min_pulse_width_high / low: the shortest phases after which the value shown
-    in that phase and the next capture are right (each captured value), at the fastest slew.
+    in that phase and the next capture are right (each captured value), at the middle slew
+    (MPW_SLEW, as RESET_B's min_pulse_width_low): a scalar figure must hold for the clocks a
+    design has; at the fastest slew it was the cell's own limit, short for slower clocks.
+  * A search window's lower end (offsets -(WINDOW_PS + half the ramps), pulses one ramp)
+    that passes is the figure: the earliest offset or shortest pulse the probe cycle
+    expresses (conservative: the cell needs no more).
   * internal_power on the CLK arcs: supply energy of the evaluation (minus C*V^2 for the rising
-    output) or the precharge, on the output that moves; RESET_B -> Q_N: the reset phase.
+    output) or the precharge, on the output that moves; RESET_B -> Q_N: the reset phase up to
+    Q_N settled within liberty.SETTLED (RESET_B low with CLK high then draws a static
+    current, the leakage state "CLK&!RESET_B", not the edge's energy).
   * Pin capacitance: charge from the pin's source over its edge / VDD, worst over the edges of
-    the delay run at the middle slew. Leakage: precharge (each stored value, averaged) and
-    each evaluated value.
+    the delay run at the middle slew: the pin moves alone in a settled cell (HOLD after the
+    CLK edge), its own capacitance as the gates' (a rail moving LAG after CLK meets the
+    master still moving: that charge is the CLK edge's). Leakage: precharge (each stored
+    value, averaged) and each evaluated value, and RESET_B low (CLK low, high): a static
+    current, states of their own; cell_leakage_power = the mean of the RESET_B-high states.
 Searches: bisection on the offset, every search one probe a round; a round's probes run in
 `workers` ngspice processes, each process altering the sources probe after probe (one model
 load per process). Units: ns, pF, pJ, pW.
@@ -56,14 +77,20 @@ from qs.views.liberty import LOADS, SLEWS, num, ramp_ps
 SCAN_SLEWS = (0, 2, 3)      # liberty.SLEWS indices of the constraint tables (pin slew x CLK slew);
                             # the last is every input's max_transition: with a 2.5 ns ramp the
                             # sense amplifier misses a rising rail even at schematic level
+MPW_SLEW = liberty.MID      # SLEWS index of the pulse-width searches: the middle slew, as the pin
+                            # capacitances (a scalar figure; at the fastest slew it was the cell's
+                            # own limit, optimistic for any slower clock: 16 % short at slow)
 LAG = 150                   # ps: rails move this long after CLK has finished its edge (an SABL stage)
 SETTLE = 1000               # ps of margin in each phase of a probe
 READ = 1000                 # ps after the readout CLK rise (its 50 % point) at which outputs are read
 RAIL = 0.1                  # an output read as a value lies within 10 % of VDD of its rail
 PROBE_LOAD = LOADS[1]       # pF on Q and Q_N in the searches
-PROBE_TMAX = 0.1            # ns: at 1 ns the sense amplifier, deciding from a small difference, resolved wrong in ngspice (a slow-slew setup probe of the schematic)
+PROBE_TMAX = 0.03           # ns: at 1 ns the sense amplifier, deciding from a small difference, resolved wrong in ngspice
+                            # (a slow-slew setup probe of the schematic); at 0.1 ns boundaries still moved by 5 to 10 ps
+                            # (hold probes: typ middle, slow light); 0.03 ns gives the 0.01 ns outcomes
 RETRIES = 3                 # a probe ending with "Timestep too small" runs again with a finer TMAX
-RES_PS, RES_REL = 2.0, 0.01     # search resolution: 2 ps + 1 % of the two ramps
+RES_PS, RES_REL = 2.0, 0.001    # search resolution: 2 ps + 0.1 % of the two ramps (the figure is the bracket's
+                                # passing end: at 1 % it lay up to 44 ps above the boundary at the slowest slews)
 WINDOW_PS = 600.0           # search window: +- (600 ps + half the two ramps): the extracted master holds a late rail for longer than 200 ps
 HOLD = liberty.HOLD_EVAL    # ps after an edge of the delay run: outputs settle within 1 %
 STATIC_T = 1.0              # ns: the static supply current of a phase is read over its last STATIC_T
@@ -217,10 +244,12 @@ def probe(cell, corner, kind, pin, cs, ds, o, value, prev):
     elif kind == "mpw_low":
         normal(rail_of(cell, path, value))
         checks += [(r2, q, 0), (r2, qn, 0)]
-    elif kind == "mpw_reset_eval":                                 # slave shows 1, the pulse stores 0:
-        t = rise(1) + rc / 2 + RESET_SHOW                          # the next evaluation shows 0 (the
-        wv.edge(rst, t, 0, rd)                                     # outputs of this one may settle only
-        wv.edge(rst, t + o, 1, rd)                                 # after the CLK fall at slow)
+    elif kind == "mpw_reset_eval":                                 # slave shows 1, the pulse clears it:
+        t = rise(1) + rc / 2 + RESET_SHOW                          # 0 shown at the CLK fall, then the
+        wv.edge(rst, t, 0, rd)                                     # capture of `value` (rails as usual:
+        wv.edge(rst, t + o, 1, rd)                                 # no capture without one) shown next
+        normal(rail_of(cell, path, value))
+        checks += [(f1, q, 0), (f1, qn, 1)]
     elif kind == "mpw_reset_low":                                  # 1 stored, CLK low, the pulse stores 0
         normal(rail_of(cell, path, 1))
         t = up(f1) + rd + LAG
@@ -343,9 +372,9 @@ def searches(cell):
                     out.append((kind, pin, cs, ds, v if kind in ("setup_rise", "hold_fall") else 1 - v, "against"))
     for cs, ds in grid:
         out += [("recovery", c["reset"], cs, ds, 1, None), ("removal", c["reset"], cs, ds, 0, 1)]
-    fast = SCAN_SLEWS[0]             # pulse widths at the fastest edges: the cell's own limit
-    out += [(k, c["clock"], fast, fast, v, 1 - v) for k in ("mpw_high", "mpw_low") for v in (1, 0)]
-    out += [("mpw_reset_eval", c["reset"], fast, fast, 0, 1), ("mpw_reset_low", c["reset"], fast, fast, 0, 0)]
+    mid = MPW_SLEW                   # pulse widths at the middle slew (see MPW_SLEW)
+    out += [(k, c["clock"], mid, mid, v, 1 - v) for k in ("mpw_high", "mpw_low") for v in (1, 0)]
+    out += [("mpw_reset_eval", c["reset"], mid, mid, 1, 1), ("mpw_reset_low", c["reset"], mid, mid, 0, 0)]
     return out
 
 
