@@ -154,11 +154,18 @@ def test_table_entry_just_past(kit, corner, cell, case, factor, caught):
 @pytest.mark.parametrize("delta, caught", [(0.0051, True), (-0.0051, True), (0.0049, False), (-0.0049, False)],
                          ids=["5.1ps_above", "5.1ps_below", "4.9ps_above", "4.9ps_below"])
 def test_constraint_just_past(kit, corner, cell, delta, caught):
-    """The setup of D at the lightest point (|figure| under 100 ps: the 5 ps floor governs)."""
-    where = "D setup_falling"
-    x = bench_row(corner, cell, "rise_constraint", where, "light")["bench"]
+    """The setup (rise) of a data rail at the lightest point whose |figure| is under 100 ps: the
+    5 ps floor governs (the first such rail of the pair; on the extraction D's figure lies at
+    the search window's end, -631 ps, and D_N's near -90 ps)."""
+    for pin in CELLS[cell]["inputs"][0]:
+        where = f"{pin} setup_falling"
+        x = bench_row(corner, cell, "rise_constraint", where, "light")["bench"]
+        if abs(x) < 0.1:
+            break
+    else:
+        pytest.fail("no data rail's light setup figure is under 100 ps")
     assert arc_flop.limit("rise_constraint", x) == arc_flop.ABS_TIME
-    path = flop_table_set(committed(corner), cell, "D", "CLK", "setup_falling", "rise_constraint", 0, 0, x + delta)
+    path = flop_table_set(committed(corner), cell, pin, "CLK", "setup_falling", "rise_constraint", 0, 0, x + delta)
     just_past(arc_flop.failures(measured(), path, [cell]), caught, ["rise_constraint", where, "light"])
 
 
@@ -169,10 +176,11 @@ def test_cap_and_leakage_just_past(kit, corner, cell, factor, caught):
     x = bench_row(corner, cell, "rise_capacitance", "D")["bench"]
     path = flop_attr_set(committed(corner), cell, "D", "rise_capacitance", x * factor)
     just_past(arc_flop.failures(measured(), path, [cell]), caught, ["rise_capacitance", "D"])
-    x = bench_row(corner, cell, "leakage", "!CLK")["bench"]
-    path = flop_attr_set(committed(corner), cell, None, "value", x * factor, when="!CLK")
+    when = f"!{CELLS[cell]['clock']}&{CELLS[cell]['reset']}"          # precharge, RESET_B high
+    x = bench_row(corner, cell, "leakage", when)["bench"]
+    path = flop_attr_set(committed(corner), cell, None, "value", x * factor, when=when)
     fails = [f for f in arc_flop.failures(measured(), path, [cell]) if "cell_leakage_power" not in f]
-    just_past(fails, caught, ["leakage", "!CLK"])
+    just_past(fails, caught, ["leakage", when])
 
 
 # ---- damaged copies -------------------------------------------------------------------------------

@@ -68,7 +68,8 @@ and both state it (marked * below).
     leave it. A figure whose every probe passed down to the window's lower end IS that end
     (the earliest offset or shortest pulse the probe cycle expresses; a conservative figure:
     the cell needs no more), as the characteriser's; a figure beyond any other bracket end
-    is reported as outside.
+    is reported as outside; a bracket ending at the window's upper end first probes that end
+    (a pass there bounds the figure; a fail: the figure is reported as above).
   x is defined so that larger x passes:
     setup rise  (rail r): r rises x before the CLK fall (50 % points); value(r) captured;
                         * r falls with the precharge (LAG after the CLK fall's ramp), or 1 ps
@@ -486,9 +487,9 @@ class Search:
     starts, rise None = high from the start, fall None = high to the end; slews {pin: ns}.
     PASS: every check (time ns, output, level) reads the output within RAIL of its level."""
 
-    def __init__(self, key, waves, slews, checks, lo, hi, rounds, floor=None):
+    def __init__(self, key, waves, slews, checks, lo, hi, rounds, floor=None, ceil=None):
         self.key, self.waves, self.slews, self.checks = key, waves, slews, checks
-        self.lo, self.hi, self.rounds, self.floor = lo, hi, rounds, floor
+        self.lo, self.hi, self.rounds, self.floor, self.ceil = lo, hi, rounds, floor, ceil
 
     def stop(self):
         return max(t for t, _, _ in self.checks) + OFFSET
@@ -707,24 +708,28 @@ def probe_deck(cell, corner, netlist, searches):
     for sid, sr in enumerate(searches):
         stop = max(t.at(sr.hi) if isinstance(t, Lin) else t for t, _, _ in sr.checks) + OFFSET
         big = 4 * stop * 1e-9
-        ctl += ["setplot const", f"let lo = {sr.lo:.6f}", f"let hi = {sr.hi:.6f}", f"repeat {sr.rounds}",
-                "setplot const", "let x = (lo + hi) / 2" if sr.rounds > 1 or sr.lo != sr.hi else "let x = lo"]
+        body = []
         for q in pins:
             ws = sr.waves[q]
             if len(ws) > SLOTS:
                 raise ValueError(f"{q}: more than {SLOTS} high intervals")
             for k in range(SLOTS):
-                ctl += slot_lines(f"vp_{q.lower()}_{k}", ws[k] if k < len(ws) else None, vdd,
-                                  ramp(sr.slews[q]) * 1e-9, big)
-        ctl.append(f"tran 0.01n {stop:.6f}n 0 {PROBE_TMAX:g}n")
+                body += slot_lines(f"vp_{q.lower()}_{k}", ws[k] if k < len(ws) else None, vdd,
+                                   ramp(sr.slews[q]) * 1e-9, big)
+        body.append(f"tran 0.01n {stop:.6f}n 0 {PROBE_TMAX:g}n")
         conds = []
         for k, (t, o, level) in enumerate(sr.checks):
-            ctl += [f"let t_ = {t.expr()}" if isinstance(t, Lin) else f"let t_ = {t * 1e-9:.6e}",
-                    f"meas tran c{k} FIND v({outs[o]}) AT=$&t_"]
+            body += [f"let t_ = {t.expr()}" if isinstance(t, Lin) else f"let t_ = {t * 1e-9:.6e}",
+                     f"meas tran c{k} FIND v({outs[o]}) AT=$&t_"]
             conds.append(f"(c{k} gt {(1 - RAIL) * vdd:g})" if level else f"(c{k} lt {RAIL * vdd:g})")
-        ctl += [f"let ok = {' and '.join(conds)}", 'set okv = "$&ok"',
-                f"echo PROBE {sid} $&x $okv " + " ".join(f"$&c{k}" for k in range(len(sr.checks))),
-                "setplot const", "if $okv", "let hi = x", "else", "let lo = x", "end", "destroy all", "end"]
+        body += [f"let ok = {' and '.join(conds)}", 'set okv = "$&ok"',
+                 f"echo PROBE {sid} $&x $okv " + " ".join(f"$&c{k}" for k in range(len(sr.checks))),
+                 "setplot const", "if $okv", "let hi = x", "else", "let lo = x", "end", "destroy all"]
+        ctl += ["setplot const", f"let lo = {sr.lo:.6f}", f"let hi = {sr.hi:.6f}"]
+        if sr.ceil is not None and sr.hi >= sr.ceil - 1e-9 and sr.lo < sr.hi:
+            ctl += ["setplot const", "let x = hi"] + body     # the window's end: is it a pass?
+        ctl += [f"repeat {sr.rounds}", "setplot const",
+                "let x = (lo + hi) / 2" if sr.rounds > 1 or sr.lo != sr.hi else "let x = lo"] + body + ["end"]
     return header(corner, netlist, f"arc_flop probes {cell} {corner}") + "\n".join(lines) + "\n" \
         + ".control\n" + "\n".join(ctl) + "\n.endc\n.end\n"
 
@@ -791,7 +796,7 @@ def search_jobs(cell, g, slews, shown):
         w, sl, ch = probe(cell, kind, pin, cs, ds, value, prev)
         win = wide(kind, rc, rd)
         lo, hi, rounds = bracket(lib_value, win)
-        out.append(Search(key, w, sl, ch, lo, hi, rounds, win[0]))
+        out.append(Search(key, w, sl, ch, lo, hi, rounds, win[0], win[1]))
 
     for name, k in zip(POINTS, range(3)):
         sl = slews[k]
