@@ -421,7 +421,7 @@ def _energy(fig, slack, text):
 
 
 def _delays(fig, slack, text):
-    rise, fall = text.split("/")
+    rise, fall = text.split(" / ")        # "n/a" holds a slash of its own
     _printed(fig, slack, "delay_rise_ps", rise)
     _printed(fig, slack, "delay_fall_ps", fall)
 
