@@ -18,11 +18,22 @@ reduce to grid facts, derived from the rule table in check_grid():
 Nets are routed by negotiated congestion (PathFinder): each net is routed
 as a tree (Dijkstra from the tree to the nearest terminal not yet on it),
 every node two nets crowd gets dearer, and all nets are routed again until
-none crowd another.  A complementary net's steps onto the mirror image
-(column h -> -h) of its partner's wiring are cheaper, so the true and false
-halves get the same wiring wherever the free nodes allow; the pairs that
+none crowd another.
+
+Mirror images (spec["mirror"], the nets to wire so; see Router.symmetry):
+  - a pair whose terminals lie on one side (C1/C2, D/D_N) is routed once,
+    every step paying for its image too, and the partner gets the image;
+  - a net that is its own image (CLK, T, F, RESET_B) is routed on the left
+    half to the axis and mirrored;
+  - a cross-coupled pair (M/MN, Z/ZN, Q/Q_N) gets a fixed crossing
+    (Router.crossing) and its two left halves are routed as mirrored pairs.
+Where that does not converge the router falls back (Router.run) to fewer
+mirror images, down to every net wired freely.  On the flip-flops as placed
+only small sets converge, and those measured worse than free wiring (NED),
+so the cells wire freely and balance their pairs with dummy metal instead
+(spec["stubs"], Router.add_stubs), sized from extraction.  The pairs that
 end up different are reported (Router.unmirrored).  Deterministic: the
-same cell gives the same wiring; a pass count bounds the search.
+same cell gives the same wiring; pass and step counts bound the search.
 """
 import heapq
 
@@ -32,8 +43,8 @@ from qs.rules import RULES as R, TRACKS, track_y
 # Step costs (relative): Metal2 for short hops, Metal3 to cross the rows of devices.
 COST = {("m2", "h"): 1.0, ("m2", "v"): 2.0, ("m3", "h"): 1.5, ("m3", "v"): 1.0, "via2": 1.5, "via1": 2.0}
 LONE_PAD = 6.0      # extra cost of a Via2 right on a terminal's Via1 (see stretch)
-PREFER = 1.0        # cost factor of a step onto the mirror image of the partner's wiring
 PASSES = 400
+PREFER = 1.0        # cost factor of a step onto the mirror image of a freely wired partner's wiring
 HISTORY = 0.5       # added to the cost factor of a crowded node after each pass
 GROWTH = 1.15       # growth of the present-crowding factor per pass
 SUPPLIES = ("VDD", "VSS")
@@ -78,7 +89,16 @@ class Router:
         self.pairs = spec.get("pairs", {})
         self.partner = {**self.pairs, **{b: a for a, b in self.pairs.items()}}
         self.ways = {net: self.terminals(net) for net in self.nets()}
+        self.mode = {net: self.symmetry(net) for net in self.nets()}
+        self.cross = {}                  # lead net of a pair that crosses the axis -> (its, partner's) crossing
+        for net, mode in self.mode.items():
+            if mode and mode[0] == "pair" and mode[2] == 0:
+                self.cross[net] = self.crossing(net, mode[1])
+        if self.cross:                   # the crossings' metal is fixed: the terminals' ways again
+            self.tap_of = {}
+            self.ways = {net: self.terminals(net) for net in self.nets()}
         self.unmirrored = []
+        self.fallbacks = []              # why a pass with more mirror images gave up
 
     def nets(self):
         out = []
@@ -158,6 +178,137 @@ class Router:
                 raise RuntimeError(f"{self.sc.name}: no way onto Metal2 for {net} at {name}")
         return out
 
+
+    # ---- mirror images -------------------------------------------------------------------
+    def symmetry(self, net):
+        """How `net` is wired about the axis: ("pair", b, side) when its terminals are the
+        mirror images of partner b's (it leads, b follows as its mirror image; side -1/+1
+        keeps a pair whose terminals all lie on one side off the axis, 0 when it must cross),
+        ("follow", a) for that partner, ("self",) when its terminals are their own mirror
+        images (it is routed on one half, the other half mirrored), None otherwise."""
+        def image(n):
+            names = {name for name, _ in self.ways.get(n) or [] if len(name) == 2}
+            return names, self.spec.get("pins", {}).get(n)
+        if net in SUPPLIES or not self.ways.get(net):
+            return None
+        only = self.spec.get("mirror")      # the nets (leads of pairs) the cell wires as mirror images
+        if only is not None and net not in only and self.partner.get(net) not in only:
+            return None
+        names, pin = image(net)
+        mir = {(r, -h) for r, h in names}
+        mpin = (pin[0], -pin[2], -pin[1]) if pin else None
+        b = self.partner.get(net)
+        if b:
+            bn, bpin = image(b)
+            if not self.ways.get(b) or mir != bn or mpin != bpin:
+                return None
+            if net not in self.pairs:
+                return ("follow", b)
+            hs = [h for _, h in names] + ([pin[1], pin[2]] if pin else [])
+            side = -1 if max(hs) < 0 else 1 if min(hs) > 0 else 0
+            return ("pair", b, side)
+        if mir == names and mpin == pin:
+            return ("self",)
+        return None
+
+    @staticmethod
+    def mir(node):
+        l, h, k = node
+        return (l, -h, k)
+
+    def mirror_route(self, r, net):
+        """The mirror image of route r, as the wiring of `net`."""
+        m = self.mir
+        return dict(net=net, nodes=sorted({m(n) for n in r["nodes"]}), edges=[(m(a), m(b)) for a, b in r["edges"]],
+                    taps=[("tap", net, (t[2][0], -t[2][1]), t[3]) for t in r["taps"]])
+
+    @staticmethod
+    def merge(r1, r2):
+        """Union of two routes of one net (a half and its mirror image)."""
+        edges, seen = [], set()
+        for e in r1["edges"] + r2["edges"]:
+            if frozenset(e) not in seen:
+                seen.add(frozenset(e))
+                edges.append(e)
+        taps = list(dict.fromkeys(r1["taps"] + r2["taps"]))
+        return dict(net=r1["net"], nodes=sorted(set(r1["nodes"]) | set(r2["nodes"])), edges=edges, taps=taps)
+
+    # ---- crossings of the cross-coupled pairs ------------------------------------------------
+    CROSS_REACH = 2     # a crossing joins its halves' ports at columns -2 and 2 (one column
+                        # between a port and the other net's wire on the same track, Mn.b)
+
+    def crossing(self, a, b):
+        """The crossing of a pair whose nets both join the two halves (M/MN, Z/ZN, Q/Q_N):
+        a on Metal2 from its port (-2, ka) along track ka to the axis, one track over to kb,
+        on to (2, kb); b on Metal3 along kb from (-2, kb) to (2, kb), one track over to ka
+        (Via2 at each end).  Each half of the pair is then routed as a mirrored pair ending
+        at the ports: a's left half at (-2, ka) is the image of b's right half at (2, ka), b's
+        left half at (-2, kb) that of a's right half at (2, kb).  So the two nets differ only
+        in the crossing's layer.  The track pair is the free one nearest the pair's terminals."""
+        c = self.CROSS_REACH
+        tracks = sorted(self.sc.terms[t][2] + self.sc.terms[t][3] for t in self.sc.terms
+                        if self.sc.terms[t][0] in (a, b))
+        mid = tracks[len(tracks) // 2] / 2
+        cands = []
+        for ka in self.ks:
+            for kb in (ka + 1, ka - 1):
+                if kb not in self.ks:
+                    continue
+                pa = [("m2", h, ka) for h in range(-c, 1)] + [("m2", h, kb) for h in range(0, c + 1)]
+                pb = [("m2", -c, kb)] + [("m3", h, kb) for h in range(-c, c + 1)] + [("m3", c, ka), ("m2", c, ka)]
+                if all(self.hard_free(a, n) for n in pa) and all(self.hard_free(b, n) for n in pb):
+                    cands.append((abs(track_y(ka) - mid) + abs(track_y(kb) - mid), ka, kb, pa, pb))
+        for _, ka, kb, pa, pb in sorted(cands, key=lambda t: t[:3]):
+            # the crossing may not take the last way onto Metal2 of any terminal
+            self.owner.update({**{n: a for n in pa}, **{n: b for n in pb}})
+            try:
+                for net in self.nets():
+                    self.terminals(net)
+                break
+            except RuntimeError:
+                for n in pa + pb:
+                    del self.owner[n]
+        else:
+            raise RuntimeError(f"{self.sc.name}: no free crossing for {a}/{b}")
+        ea = [(("m2", h, ka), ("m2", h + 1, ka)) for h in range(-c, 0)] + [(("m2", 0, ka), ("m2", 0, kb))] + \
+             [(("m2", h, kb), ("m2", h + 1, kb)) for h in range(0, c)]
+        eb = [(("m2", -c, kb), ("m3", -c, kb))] + [(("m3", h, kb), ("m3", h + 1, kb)) for h in range(-c, c)] + \
+             [(("m3", c, kb), ("m3", c, ka)), (("m3", c, ka), ("m2", c, ka))]
+        out = []
+        for net, edges in ((a, ea), (b, eb)):
+            nodes = sorted({n for e in edges for n in e})
+            for n in nodes:
+                self.owner[n] = net
+            out.append(dict(net=net, nodes=nodes, edges=edges, taps=[]))
+        return out[0], out[1], ka, kb
+
+    def route_crossed(self, a, b):
+        """Routes of a pair with a crossing: a's left half and b's left half, each with its
+        mirror image as the partner's right half (see crossing)."""
+        xa, xb, ka, kb = self.cross[a]
+        c = self.CROSS_REACH
+
+        def half(net, mate, k):
+            terms = [t for t in self.joint_ways(net, mate) if len(t[0]) == 2 and t[0][1] < 0]
+            return terms + [(("port",), {("m2", -c, k): (0.0, None)})]
+        # a's half sees b's half of the last pass (and its image), as any net sees the others
+        old = self.halves.get(a)
+        if old:
+            self.lay(("half", b), old)
+            self.lay(("half", a), self.mirror_route(old, a))
+        ra = self.route_net(a, b, -1, half(a, b, ka))
+        self.rip(("half", a))
+        self.rip(("half", b))
+        self.lay(("half", a), ra)
+        self.lay(("half", b), self.mirror_route(ra, b))
+        rb = self.route_net(b, a, -1, half(b, a, kb))
+        self.rip(("half", a))
+        self.rip(("half", b))
+        self.halves[a] = rb
+        full_a = self.merge(self.merge(ra, self.mirror_route(rb, a)), xa)
+        full_b = self.merge(self.merge(rb, self.mirror_route(ra, b)), xb)
+        return full_a, full_b
+
     # ---- occupancy and cost --------------------------------------------------------------
     @staticmethod
     def around(node):
@@ -204,8 +355,11 @@ class Router:
         tap = self.tap_of.get((net, node))
         return f"{net}@{tap[2][0]}" if tap else net
 
-    def search(self, net, sources, goals):
-        """Cheapest path from `sources` {node: start cost} to a node of `goals` {node: extra cost}."""
+    def search(self, net, sources, goals, mate=None, side=0):
+        """Cheapest path from `sources` {node: start cost} to a node of `goals` {node: extra cost}.
+        With a `mate`, every step also pays for its mirror image as the mate's wiring and
+        needs it free (the mate's route will be the mirror image); `side` keeps the path
+        on one side of the axis."""
         dist, prev, heap = {}, {}, []
         for node, c in sorted(sources.items()):
             dist[node] = c
@@ -220,26 +374,57 @@ class Router:
                     path.append(prev[path[-1]])
                 return path[::-1]
             for nb, c, cut in self.neighbours(node):
-                if not self.hard_free(net, nb):
+                if not self.hard_free(net, nb) or nb[1] * side < 0 or (side and nb[1] == 0):
+                    continue
+                if mate and not self.hard_free(mate, self.mir(nb)):
                     continue
                 if cut and ((net, node) in self.tap_of or (net, nb) in self.tap_of):
                     c += LONE_PAD        # a Via2 on a Via1's pad leaves the pad without a wire (Mn.d)
                 wide = bool(cut) or nb[1] == node[1]          # a via or a vertical step: both ends wide
-                nd = d + self.cost(net, nb, c, wide) + (self.cost(net, cut, 1.0) - 1.0 if cut else 0.0) + goals.get(nb, 0.0)
-                if wide and node[0] != "v1":
-                    nd += self.pres * len({m for n in self.around(node) if n != node
-                                           for m in self.occw.get(n, ()) if m != net})
+                nd = d + self.step(net, node, nb, c, cut, wide)
+                if mate and nb[1] != 0:     # the mirror image is wired too (on the axis it is the same node)
+                    nd += self.step(mate, self.mir(node), self.mir(nb), c, cut and ("v2", -cut[1], cut[2]), wide)
+                nd += goals.get(nb, 0.0)
                 if nd < dist.get(nb, INF) - 1e-12:
                     dist[nb], prev[nb] = nd, node
                     heapq.heappush(heap, (nd, nb))
         return None
 
-    def route_net(self, net):
+    def step(self, net, node, nb, c, cut, wide):
+        """Cost of a step of `net` from node to nb (cut: the Via2 it makes, if any)."""
+        d = self.cost(net, nb, c, wide) + (self.cost(net, cut, 1.0) - 1.0 if cut else 0.0)
+        if wide and node[0] != "v1":
+            d += self.pres * len({m for n in self.around(node) if n != node
+                                  for m in self.occw.get(n, ()) if m != net})
+        return d
+
+    def joint_ways(self, net, mate):
+        """The net's terminals whose ways onto Metal2 keep only nodes whose mirror image
+        is a way of the mirror terminal of `mate` (so the mirror image is wired too)."""
+        theirs = {name: ways for name, ways in self.ways[mate]}
+        out = []
+        for name, ways in self.ways[net]:
+            img = theirs.get((name[0], -name[1]) if len(name) == 2 else name, {})
+            out.append((name, {n: w for n, w in ways.items() if self.mir(n) in img}))
+        return out
+
+    def route_net(self, net, mate=None, side=0, terms=None):
         """The net's tree: from its first terminal (or, for a supply, from its terminals in
-        the rail rows, which the rails join already) to the nearest terminal not yet on it."""
-        terms = list(self.ways[net])
+        the rail rows, which the rails join already) to the nearest terminal not yet on it.
+        With a `mate` each step pays for its mirror image too (see search); a net that
+        is its own mate is routed on the left half (and the axis) only, and reaches the
+        axis unless a terminal or pin there joins the halves."""
+        if terms is None:
+            terms = self.joint_ways(net, mate) if mate else list(self.ways[net])
         if not terms:
             return dict(net=net, nodes=[], edges=[], taps=[])
+        if mate == net:
+            terms = [t for t in terms if len(t[0]) == 1 or t[0][1] <= 0]
+            pin = self.spec.get("pins", {}).get(net)
+            # the halves join on the axis: at a terminal or a pin there, else the route reaches it
+            # (drawn metal does not join them: the CLK spines are one on each side)
+            if not (any(len(t[0]) == 2 and t[0][1] == 0 for t in terms) or (pin and pin[1] <= 0 <= pin[2])):
+                terms.append((("axis",), {(l, 0, k): (0.0, None) for l in ("m2", "m3") for k in self.ks}))
         if net in SUPPLIES:
             # the supply's diffusions in the row on its rail are joined by the rail already
             rail = self.spec.get("rail_rows", {}).get(net, ())
@@ -249,15 +434,23 @@ class Router:
             start, keep = anchors, True
         else:
             start, keep = terms.pop(0)[1], False
-        tree = {node: self.tap_cost(net, node, c) for node, (c, _) in start.items()}
+
+        def tcost(node, c):
+            if c == 0.0 and (net, node) not in self.tap_of:
+                return 0.0
+            t = self.tap_cost(net, node, c)
+            if mate and node[1] != 0:
+                t += self.tap_cost(mate, self.mir(node), c)
+            return t
+        tree = {node: tcost(node, c) for node, (c, _) in start.items()}
         nodes, edges, taps = set(), [], []
         while terms:
             goals = {}
             for _, ways in terms:
                 for node, (c, _) in ways.items():
                     if self.hard_free(net, node):
-                        goals[node] = min(goals.get(node, INF), self.tap_cost(net, node, c))
-            path = self.search(net, tree, goals)
+                        goals[node] = min(goals.get(node, INF), tcost(node, c))
+            path = self.search(net, tree, goals, mate, side)
             if path is None:
                 raise RuntimeError(f"{self.sc.name}: cannot route {net} to {[t[0] for t in terms]}")
             if path[0] in start and path[0] not in nodes:     # a start's Via1 joins the tree
@@ -272,6 +465,16 @@ class Router:
             nodes |= set(path)
             edges += list(zip(path, path[1:]))
             tree.update({n: 0.0 for n in path})
+            if mate and mate != net:
+                # the tree so far and its mirror image (the mate's) crowd the next paths
+                self.rip(("tree", net))
+                self.rip(("tree", mate))
+                part = dict(net=net, nodes=sorted(nodes), edges=list(edges), taps=[t for t in taps if t])
+                self.lay(("tree", net), part)
+                self.lay(("tree", mate), self.mirror_route(part, mate))
+        if mate and mate != net:
+            self.rip(("tree", net))
+            self.rip(("tree", mate))
         return dict(net=net, nodes=sorted(nodes), edges=edges, taps=[t for t in taps if t])
 
     # ---- negotiation ---------------------------------------------------------------------
@@ -328,17 +531,19 @@ class Router:
         taps = {("v1", t[2][1], t[3]): f"{net}@{t[2][0]}" for t in r["taps"]}
         return [(node, taps.get(node, net), wide) for node, wide in self.used(r).items()]
 
-    def lay(self, net, r):
-        self.routes[net] = r
-        for node, who, wide in self.occupants(net, r):
+    def lay(self, key, r):
+        """Put route r (of net r["net"]) on the grid under `key` (the net, or a tag for a
+        partial route while its pair is being routed)."""
+        self.routes[key] = r
+        for node, who, wide in self.occupants(r["net"], r):
             self.occ.setdefault(node, set()).add(who)
             if wide:
                 self.occw.setdefault(node, set()).add(who)
 
-    def rip(self, net):
-        r = self.routes.pop(net, None)
+    def rip(self, key):
+        r = self.routes.pop(key, None)
         if r:
-            for node, who, wide in self.occupants(net, r):
+            for node, who, wide in self.occupants(r["net"], r):
                 self.occ[node].discard(who)
                 self.occw.get(node, set()).discard(who)
 
@@ -359,15 +564,61 @@ class Router:
         return bad
 
     def run(self):
+        """Route every net with the mirror images the spec asks for; where that does not
+        converge, again with the nets that are their own image wired freely, then with
+        every net wired freely (mirror images only preferred by nothing: the old router)."""
+        for keep in (("pair", "follow", "self"), ("pair", "follow"), ()):
+            self.mode = {n: m for n, m in self.mode.items() if m and m[0] in keep}
+            if not keep and self.cross:       # the crossings' fixed metal goes too
+                for xa, xb, _, _ in self.cross.values():
+                    for n in xa["nodes"] + xb["nodes"]:
+                        self.owner.pop(n, None)
+                self.cross, self.tap_of = {}, {}
+                self.ways = {net: self.terminals(net) for net in self.nets()}
+            try:
+                self.negotiate()
+                break
+            except RuntimeError as e:
+                if not keep:
+                    raise
+                self.fallbacks.append(str(e))
+        self.add_stubs()
+        out = []
+        for net in self.nets():
+            out += self.emit(net, self.routes[net])
+        return out
+
+    def negotiate(self):
         """Route every net, then again with crowded nodes dearer, until no two nets crowd
         each other (a pass count bounds it)."""
         self.occ, self.occw, self.routes, self.history, self.pres = {}, {}, {}, {}, 0.5
+        self.prefer = set()
+        self.halves = {}                 # lead of a crossed pair -> its partner's left half (last pass)
         for _ in range(PASSES):
             for net in self.nets():
+                mode = self.mode.get(net)
+                if mode and mode[0] == "follow":
+                    continue                       # wired with the net it mirrors
                 self.rip(net)
-                mate = self.routes.get(self.partner.get(net))
-                self.prefer = {(l, -h, k) for l, h, k in mate["nodes"]} if mate else set()
-                self.lay(net, self.route_net(net))
+                if mode and mode[0] == "pair":     # a pair: one route and its mirror image
+                    b, side = mode[1], mode[2]
+                    self.rip(b)
+                    if net in self.cross:
+                        ra, rb = self.route_crossed(net, b)
+                    else:
+                        ra = self.route_net(net, b, side)
+                        rb = self.mirror_route(ra, b)
+                    self.lay(net, ra)
+                    self.lay(b, rb)
+                elif mode:                         # its own mirror image: a half, mirrored
+                    r = self.route_net(net, net)
+                    self.lay(net, self.merge(r, self.mirror_route(r, net)))
+                else:
+                    # a pair wired freely: steps onto the image of the partner's wiring are cheaper
+                    mate = self.routes.get(self.partner.get(net))
+                    self.prefer = {self.mir(n) for n in mate["nodes"]} if mate else set()
+                    self.lay(net, self.route_net(net))
+                    self.prefer = set()
             bad = self.conflicts()
             if not bad:
                 break
@@ -379,10 +630,52 @@ class Router:
         for a, b in self.pairs.items():
             if a in self.routes and {(l, -h, k) for l, h, k in self.routes[a]["nodes"]} != set(self.routes[b]["nodes"]):
                 self.unmirrored.append((a, b))
-        out = []
-        for net in self.nets():
-            out += self.emit(net, self.routes[net])
-        return out
+
+    def add_stubs(self):
+        """Dummy metal on the lighter net of a pair that is not wired as mirror images:
+        spec["stubs"] {net: steps} lengthens the net's Metal2/Metal3 by that many half
+        pitches, one step at a time off a wire end along its track, into nodes with no other
+        net within two columns (so no rule can break), where the fewest other nets run on
+        the tracks beside (a stub should add wiring to ground, not coupling); or off a node
+        one track up or down, no other net within a column of either end (a vertical wire is
+        wide).  Steps that find no room are left out (self.stubs_short)."""
+        self.stubs_short = {}
+
+        def others(nodes):
+            return any(m.split("@")[0] != net for x in nodes for m in self.occ.get(x, ()))
+        for net, steps in sorted(self.spec.get("stubs", {}).items()):
+            r = self.routes[net]
+            for i in range(steps):
+                nodes, best = set(r["nodes"]), None
+                for n in sorted(nodes):
+                    if n[0] not in ("m2", "m3"):
+                        continue
+                    # no Via2 stubs: a lone node's stretch (Mn.d) could end beside the net's own pads
+                    for dh, dk in ((-1, 0), (1, 0), (0, -1), (0, 1)):
+                        nb = (n[0], n[1] + dh, n[2] + dk)
+                        if nb in nodes or not self.hard_free(net, nb):
+                            continue
+                        if dk == 0:
+                            near = [(nb[0], nb[1] + e, nb[2]) for e in (-2, -1, 0, 1, 2)]
+                        else:      # a vertical step: both ends wide, and no metal at all (its own
+                            # net's too) a column over: two wires side by side between tracks break Mn.b
+                            near = [(x[0], x[1] + e, x[2]) for x in (n, nb) for e in (-1, 0, 1) if (e or x == nb)]
+                            if any(self.occ.get((n[0], n[1] + e, k)) for e in (-1, 1) for k in (n[2], nb[2])):
+                                continue
+                        if others(near):
+                            continue
+                        beside = [(nb[0], nb[1] + e, nb[2] + dk) for e in (-1, 0, 1) for dk in (-1, 1)]
+                        beside.append(("m3" if nb[0] == "m2" else "m2", nb[1], nb[2]))
+                        score = sum(1 for x in beside for m in self.occ.get(x, ()) if m.split("@")[0] != net)
+                        best = min(best or (score, nb, n), (score, nb, n))
+                if best is None:
+                    self.stubs_short[net] = steps - i
+                    break
+                self.rip(net)
+                r = dict(r, nodes=sorted(nodes | {best[1]}), edges=r["edges"] + [(best[2], best[1])])
+                self.lay(net, r)
+        if self.conflicts():
+            raise RuntimeError(f"{self.sc.name}: stubs crowd other nets")
 
     # ---- elements ------------------------------------------------------------------------
     def emit(self, net, r):

@@ -18,9 +18,10 @@ C1, Z, X, Q) on the left, the false half on the right; the reset devices
 (MPR1 on MN, MPR2 on Z) and their twins (MPR1D on M, MPR2D on ZN) are
 placed as each other's mirror images.  CLK enters on the two Metal2 spines
 (tracks 2 to 4, so Metal2 on the outer columns stays free above them).  The
-router wires complementary nets as mirror images where it can; the nets it
-could not mirror are listed by route.py's caller and judged from extraction
-(qs.signoff.balance).
+router can wire complementary nets as mirror images (MIRROR: none converge
+usefully as placed); the pairs are wired freely and the lighter net of each
+gets dummy metal (STUBS), sized from extraction (qs.signoff.balance) and the
+energy bench (qs.signoff.flop_energy).
 """
 from qs.cells.slice import SUPPLIES  # noqa: F401  (supplies are routed to the rail rows)
 
@@ -49,14 +50,25 @@ JOINED = (("N2", -8), ("N2", 8), ("P2", 0))      # terminals the columns above j
 PINS = {"D": (10, 1, 2), "D_N": (10, -2, -1), "Q": (7, -4, -3), "Q_N": (7, 3, 4), "RESET_B": (12, -1, 1)}
 # Routing order: the complementary pairs first (each with its mirror image), then the shared nets.
 ORDER = ["M", "Z", "Q", "C1", "D", "T", "F", "CLK", "RESET_B", "VSS", "VDD"]
+# Nets the router wires as mirror images (a pair's lead, or a net that is its own image).
+# None: the crossed pairs do not converge; C1, D, T, F, RESET_B do, but measured a worse
+# NED (7.7 % against 4.8 % typ 100 MHz): freely wired pairs balanced by stubs did better.
+MIRROR = []
+# Dummy metal (half pitches) on the lighter net of the pairs wired freely (route.Router.add_stubs).
+# qs_saffr_1: M, Q and ZN were the lighter (extraction: 8.26/9.57, 6.69/7.96, 12.66/12.20 fF).
+STUBS = {"M": 30, "Q": 35, "ZN": 12}
+# qs_saffsc_1: M and Q the lighter (8.45/10.54, 8.38/11.31 fF); the cell has room for part of
+# these steps only (the rest are left out: route.Router.stubs_short), M stays 17 % light.
+SCAN_STUBS = {"M": 50, "Q": 40}
 LABELS = ["M", "MN", "A1", "A2", "T", "C1", "C2", "K1", "K2", "Z", "ZN", "X", "XN", "F"]
 
 
-def flop(name, rows=ROWS, wiring=WIRING, joined=JOINED, pins=PINS, order=ORDER, sites=SITES, labels=LABELS):
+def flop(name, rows=ROWS, wiring=WIRING, joined=JOINED, pins=PINS, order=ORDER, sites=SITES, labels=LABELS,
+         mirror=MIRROR, stubs=STUBS):
     """SPEC of a flip-flop on the template."""
     return dict(name=name, sites=sites, rows=rows, wiring=wiring, labels=labels,
                 route=dict(order=order, pairs=PAIRS, pins=pins, rail_rows={"VSS": ("N1",), "VDD": ("P1",)},
-                           joined=joined))
+                           joined=joined, mirror=mirror, stubs=stubs))
 
 
 # ---- the scan flip-flop: the master's tail feeds the D pair (MPSD) or the SI pair (MPSS) ----
@@ -76,6 +88,8 @@ SCAN_ROWS = [
 ]
 SCAN_PINS = dict(PINS, SE=(5, -1, 1), SI=(11, 2, 3), SI_N=(11, -3, -2))
 SCAN_ORDER = ["RESET_B", "CLK", "TD", "SE", "T", "M", "TS", "C1", "SE_N", "D", "F", "Q", "SI", "VSS", "VDD", "Z"]
+# The scan cell's wiring is denser: no mirror set tried converged (C1/D/SI pairs; CLK, T, F, RESET_B).
+SCAN_MIRROR = []
 SCAN_LABELS = LABELS + ["TD", "TS", "SE_N"]
 SCAN_WIRING = WIRING[:3] + [("rail", "VSS", ("N2", -14)), ("rail", "VSS", ("N2", 14)),
                             ("col", "VDD", -12, ("P2", "P1")), ("col", "VDD", 12, ("P2", "P1")),

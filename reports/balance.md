@@ -15,7 +15,7 @@ Netlist: `build/pex/qs_and2_sabl_1.spice`
 | Y | 1.761 | 1.188 | 2.948 | Y_N | 0.04 | ok |
 | Y_N | 1.762 | 1.188 | 2.949 | Y | 0.04 | ok |
 
-One ngspice run, 25 terminal measurements, 0.5 s.
+One ngspice run, 25 terminal measurements, 1.1 s.
 
 ## qs_xor2_sabl_1
 
@@ -32,7 +32,7 @@ Netlist: `build/pex/qs_xor2_sabl_1.spice`
 | n1 | 1.660 | 1.384 | 3.044 | n2 | 0.83 | ok |
 | n2 | 1.634 | 1.384 | 3.019 | n1 | 0.83 | ok |
 
-One ngspice run, 27 terminal measurements, 0.6 s.
+One ngspice run, 27 terminal measurements, 1.2 s.
 
 ## qs_and2_sw1_1
 
@@ -47,7 +47,7 @@ Netlist: `build/pex/qs_and2_sw1_1.spice`
 | Y | 2.647 | 1.188 | 3.834 | Y_N | 0.03 | ok |
 | Y_N | 2.648 | 1.188 | 3.835 | Y | 0.03 | ok |
 
-One ngspice run, 25 terminal measurements, 0.5 s.
+One ngspice run, 25 terminal measurements, 1.1 s.
 
 ## qs_xor2_sw1_1
 
@@ -64,7 +64,7 @@ Netlist: `build/pex/qs_xor2_sw1_1.spice`
 | n1 | 5.602 | 3.689 | 9.290 | n2 | 1.21 | ok |
 | n2 | 5.716 | 3.689 | 9.404 | n1 | 1.21 | ok |
 
-One ngspice run, 31 terminal measurements, 0.6 s.
+One ngspice run, 31 terminal measurements, 1.4 s.
 
 ## qs_and2_sw2_1
 
@@ -79,7 +79,7 @@ Netlist: `build/pex/qs_and2_sw2_1.spice`
 | Y | 2.644 | 1.188 | 3.831 | Y_N | 0.03 | ok |
 | Y_N | 2.645 | 1.188 | 3.832 | Y | 0.03 | ok |
 
-One ngspice run, 25 terminal measurements, 0.5 s.
+One ngspice run, 25 terminal measurements, 1.0 s.
 
 ## qs_xor2_sw2_1
 
@@ -96,7 +96,7 @@ Netlist: `build/pex/qs_xor2_sw2_1.spice`
 | n1 | 3.137 | 1.651 | 4.788 | n2 | 0.50 | ok |
 | n2 | 3.113 | 1.651 | 4.764 | n1 | 0.50 | ok |
 
-One ngspice run, 29 terminal measurements, 0.6 s.
+One ngspice run, 29 terminal measurements, 1.2 s.
 
 ## qs_saffr_1
 
@@ -104,20 +104,20 @@ Netlist: `build/pex/qs_saffr_1.spice`
 
 | node | wiring (fF) | terminals (fF) | total (fF) | partner | mismatch (%) | verdict |
 |---|---|---|---|---|---|---|
-| M | 4.442 | 3.816 | 8.258 | MN | 13.73 | FAIL |
-| MN | 5.757 | 3.816 | 9.573 | M | 13.73 | FAIL |
-| A1 | 0.150 | 0.703 | 0.853 | A2 | 6.93 | FAIL |
-| A2 | 0.213 | 0.703 | 0.916 | A1 | 6.93 | FAIL |
-| C1 | 0.706 | 0.851 | 1.557 | C2 | 0.10 | ok |
-| C2 | 0.707 | 0.851 | 1.559 | C1 | 0.10 | ok |
-| Z | 7.602 | 5.058 | 12.660 | ZN | 3.66 | FAIL |
-| ZN | 7.139 | 5.058 | 12.197 | Z | 3.66 | FAIL |
-| X | 0.169 | 0.870 | 1.038 | XN | 6.93 | FAIL |
-| XN | 0.246 | 0.870 | 1.116 | X | 6.93 | FAIL |
-| Q | 4.474 | 2.214 | 6.687 | Q_N | 16.01 | FAIL |
-| Q_N | 5.748 | 2.214 | 7.962 | Q | 16.01 | FAIL |
+| M | 5.388 | 3.816 | 9.204 | MN | 5.37 | FAIL |
+| MN | 5.910 | 3.816 | 9.726 | M | 5.37 | FAIL |
+| A1 | 0.151 | 0.703 | 0.853 | A2 | 6.87 | FAIL |
+| A2 | 0.214 | 0.703 | 0.916 | A1 | 6.87 | FAIL |
+| C1 | 0.807 | 0.851 | 1.658 | C2 | 5.47 | FAIL |
+| C2 | 0.716 | 0.851 | 1.567 | C1 | 5.47 | FAIL |
+| Z | 7.672 | 5.058 | 12.730 | ZN | 0.02 | ok |
+| ZN | 7.675 | 5.058 | 12.733 | Z | 0.02 | ok |
+| X | 0.168 | 0.870 | 1.038 | XN | 7.06 | FAIL |
+| XN | 0.247 | 0.870 | 1.117 | X | 7.06 | FAIL |
+| Q | 5.891 | 2.214 | 8.105 | Q_N | 5.55 | FAIL |
+| Q_N | 6.367 | 2.214 | 8.581 | Q | 5.55 | FAIL |
 
-One ngspice run, 35 terminal measurements, 0.7 s.
+One ngspice run, 35 terminal measurements, 1.5 s.
 
 ## qs_saffsc_1
 
@@ -125,17 +125,17 @@ Netlist: `build/pex/qs_saffsc_1.spice`
 
 | node | wiring (fF) | terminals (fF) | total (fF) | partner | mismatch (%) | verdict |
 |---|---|---|---|---|---|---|
-| M | 4.629 | 3.816 | 8.445 | MN | 19.84 | FAIL |
-| MN | 6.719 | 3.816 | 10.535 | M | 19.84 | FAIL |
+| M | 4.879 | 3.816 | 8.695 | MN | 17.49 | FAIL |
+| MN | 6.721 | 3.816 | 10.538 | M | 17.49 | FAIL |
 | A1 | 1.127 | 1.132 | 2.259 | A2 | 3.32 | FAIL |
 | A2 | 1.052 | 1.132 | 2.184 | A1 | 3.32 | FAIL |
-| C1 | 0.832 | 0.851 | 1.683 | C2 | 0.08 | ok |
-| C2 | 0.834 | 0.851 | 1.685 | C1 | 0.08 | ok |
-| Z | 8.137 | 5.058 | 13.194 | ZN | 2.20 | FAIL |
-| ZN | 8.433 | 5.058 | 13.491 | Z | 2.20 | FAIL |
-| X | 0.150 | 0.870 | 1.020 | XN | 8.75 | FAIL |
-| XN | 0.248 | 0.870 | 1.118 | X | 8.75 | FAIL |
-| Q | 6.169 | 2.214 | 8.383 | Q_N | 25.87 | FAIL |
-| Q_N | 9.095 | 2.214 | 11.309 | Q | 25.87 | FAIL |
+| C1 | 0.840 | 0.851 | 1.692 | C2 | 0.28 | ok |
+| C2 | 0.835 | 0.851 | 1.687 | C1 | 0.28 | ok |
+| Z | 8.478 | 5.058 | 13.536 | ZN | 0.32 | ok |
+| ZN | 8.435 | 5.058 | 13.493 | Z | 0.32 | ok |
+| X | 0.150 | 0.870 | 1.020 | XN | 8.74 | FAIL |
+| XN | 0.248 | 0.870 | 1.118 | X | 8.74 | FAIL |
+| Q | 7.325 | 2.214 | 9.539 | Q_N | 16.21 | FAIL |
+| Q_N | 9.171 | 2.214 | 11.385 | Q | 16.21 | FAIL |
 
-One ngspice run, 32 terminal measurements, 0.6 s.
+One ngspice run, 32 terminal measurements, 1.5 s.
