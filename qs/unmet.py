@@ -8,6 +8,7 @@ the one just measured (within `rel`), so the list always says the truth.
 Row format (the `figure` column):  <key> measured <value> <unit> (<reason>)
 e.g.  | 1 | NED <= 1 %: qs_and2_sabl_1 slow measured 1.23 % (wiring) | tests/test_memory.py | 2026-12-16 |
 """
+import math
 import re
 
 from qs import paths
@@ -30,7 +31,7 @@ def measured(key, text=None):
     """The value a row for `key` states after 'measured', or None without such a row."""
     for fig, _ in rows(text):
         if fig.startswith(key + " measured"):
-            m = re.match(r"\s*measured\s+(-?[\d.]+)", fig[len(key):])
+            m = re.match(r"\s*measured\s+(-?[\d.]+(?:e[-+]?\d+)?|nan)", fig[len(key):])
             return float(m.group(1)) if m else float("nan")
     return None
 
@@ -42,6 +43,8 @@ def goal(key, value, met, rel=0.05, text=None):
         return None if row is None else f"'{key}' is met ({value:.4g}) but UNMET.md still lists it"
     if row is None:
         return f"'{key}' missed: measured {value:.4g}; fix it or add a row to UNMET.md"
+    if math.isnan(row) and math.isnan(value):       # no figure (e.g. no edge of that kind)
+        return None
     if not abs(value - row) <= rel * abs(row):
         return f"'{key}': UNMET.md says {row:g}, measured {value:.4g}; update the row"
     return None

@@ -56,10 +56,13 @@ def prefetch():
 
 def pytest_generate_tests(metafunc):
     """`cell` runs over the whole cell list, or over one family where the test file
-    says CELL_FAMILY = "sabl" (gates) or "saff" (flip-flops)."""
+    says CELL_FAMILY = "sabl" (gates) or "saff" (flip-flops), and over the cells with
+    timing views only where it says CELL_TIMED = True."""
     if "cell" in metafunc.fixturenames:
         family = getattr(metafunc.module, "CELL_FAMILY", None)
-        metafunc.parametrize("cell", [c for c in NAMES if family in (None, CELLS[c]["family"])])
+        timed = getattr(metafunc.module, "CELL_TIMED", False)      # only cells with timing views
+        metafunc.parametrize("cell", [c for c in NAMES if family in (None, CELLS[c]["family"])
+                                      and (not timed or CELLS[c].get("timed", True))])
 
 
 # Sign-off order (CI order): build, checks on the central cells (gates), their views and

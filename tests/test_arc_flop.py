@@ -7,11 +7,14 @@ from pathlib import Path
 
 import pytest
 
-from qs.cells import CELLS, FLOPS
+from qs.cells import CELLS, FLOPS as ALL_FLOPS, TIMED
+
+FLOPS = [c for c in ALL_FLOPS if c in TIMED]     # the flip-flops with Liberty groups
 from qs.signoff import arc_flop, damage, spice
 from qs.views import liberty, liberty_flop
 
 CELL_FAMILY = "saff"
+CELL_TIMED = True       # a flip-flop without timing views (qs.cells: timed) has no Liberty group
 
 CORNERS = list(spice.CORNERS)
 _RESULTS = {}

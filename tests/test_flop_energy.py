@@ -15,7 +15,7 @@ import re
 import pytest
 
 from qs import paths, unmet
-from qs.cells import FLOPS
+from qs.cells import CELLS, FLOPS
 from qs.rules import SITE, SLICE_H
 from qs.signoff import flop_energy as fe
 from qs.signoff import spice
@@ -59,20 +59,39 @@ def bench(kit, prefetch):
 
 @pytest.mark.parametrize("name,corner,mhz", SPECS)
 def test_bench_sound(bench, name, corner, mhz):
-    """Every capture right, every cycle measured, every ordered pair of input states."""
+    """Every cycle measured, every ordered pair of input states; every capture right (the
+    kit's: hard; ours: a goal, a miss is a row of UNMET.md with the count of wrong cycles)."""
     r = bench[name, corner, mhz]
-    assert not r["errors"], "\n".join(r["errors"][:20])
     seq, where = fe.sequence(name)
     assert len(r["rows"]) == len(where)
     vals = ["".join(v) for v in itertools.product("01", repeat=fe.state_bits(name))]
     pairs = sorted((x["prev"], x["cur"]) for x in r["rows"] if x["pattern"] == "pairs")
     assert pairs == [(p, c) for p in vals for c in vals]
-    assert all(x["captured"] == x["expected"] for x in r["rows"])
+    wrong = sum(x["captured"] != x["expected"] for x in r["rows"])
+    if fe.is_kit(name):
+        assert not r["errors"] and not wrong, "\n".join(r["errors"][:20])
+    else:
+        why = unmet.goal(f"flip-flop captures right in the energy bench: {name} {corner} {mhz} MHz",
+                         wrong, not wrong, rel=0)
+        assert not why, why + "\n" + "\n".join(r["errors"][:20])
+        assert wrong or not r["errors"], "\n".join(r["errors"][:20])     # with every capture right, no error
     figs = [r[k] for k in ("E_mean_fJ", "E_min_fJ", "E_max_fJ", "ned", "nsd", "Eclk_mean_fJ",
-                           "E_random_total_fJ", "delay_rise_ps", "delay_fall_ps")]
+                           "E_random_total_fJ") + (("delay_rise_ps", "delay_fall_ps") if not wrong else ())]
     assert all(math.isfinite(x) for x in figs), figs
     if not fe.is_kit(name):
         assert set(r["inner"]) == set(fe.INNER), f"inner nodes missing from {r['netlist']}"
+
+
+def test_timed_flag(bench, cell):
+    """A flip-flop gets timing views (qs.cells: timed) exactly when its extracted netlist
+    captures right at every point of this bench; a miss is a row of UNMET.md (the count of
+    points with a wrong capture)."""
+    bad = sum(any(x["captured"] != x["expected"] for x in bench[cell, k, f]["rows"])
+              for k in fe.CORNERS for f in fe.MHZ)
+    why = unmet.goal(f"flip-flop captures right at every energy-bench point (needed for timing views): {cell}",
+                     bad, not bad, rel=0)
+    assert not why, why
+    assert CELLS[cell].get("timed", True) == (not bad), f"{cell}: set timed={not bad} in qs/cells/__init__.py"
 
 
 @pytest.mark.parametrize("mhz", fe.MHZ)

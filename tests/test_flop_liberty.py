@@ -10,6 +10,7 @@ from qs.views import liberty
 from qs.views import liberty_flop as lf
 
 CELL_FAMILY = "saff"
+CELL_TIMED = True       # a flip-flop without timing views (qs.cells: timed) has no Liberty group
 
 CORNERS = list(spice.CORNERS)
 N_CON = len(lf.SCAN_SLEWS)

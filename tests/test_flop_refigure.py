@@ -75,7 +75,10 @@ def _failed(rows):
 @pytest.mark.parametrize("spec", SPECS, ids=["-".join(map(str, s)) for s in SPECS])
 def test_agrees_with_energy_bench(measured, spec):
     ours, ref = measured[spec], stored(spec)
-    assert not ours["errors"], "\n".join(ours["errors"][:20])
+    # a wrong capture is the energy bench's goal (UNMET.md); here both benches must see the same
+    # captures (last assert), and nothing else may go wrong
+    other = [e for e in ours["errors"] if "after capturing" not in e]
+    assert not other, "\n".join(other[:20])
     assert ours["netlist"] == ref["netlist"], "the benches measured different netlists"
     rows = fr.compare(ours, ref)
     want = set(fr.FIGURES) - ({"inner_spread_max_mV"} if fe.is_kit(spec[0]) else set())

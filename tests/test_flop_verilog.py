@@ -7,11 +7,12 @@ import shutil
 import pytest
 
 from qs import paths
-from qs.cells import CELLS
+from qs.cells import CELLS, FLOPS
 from qs.signoff import icarus
 from qs.views import liberty, verilog
 
 CELL_FAMILY = "saff"
+CELL_TIMED = True       # a flip-flop without timing views (qs.cells: timed) has no Liberty group
 
 NUM = re.compile(r"-?\d+\.\d+")
 REF = re.compile(r"^(\w+)->(\w+) (\w+) (\w+)\[(\d+)\]\[(\d+)\]$|^(\w+) (min_pulse_width_\w+)$")
@@ -62,15 +63,16 @@ def expected(cell):
     return want
 
 
-def test_regenerates(cell):
+@pytest.mark.parametrize("any_flop", FLOPS)
+def test_regenerates(any_flop):
+    """Every flip-flop's model (one without timing views: function only) is the generator's."""
     try:
         fresh = verilog.write_all(paths.build("verilog_check"))
     except KeyError as e:
         pytest.fail(f"the Liberty file lacks a flip-flop group: {e}")
     got = {p.name: p.read_text() for p in fresh}
-    if f"{cell}.v" not in got:
-        pytest.fail(f"{cell} is not in {liberty.lib_path(verilog.CORNER).name}: no model can be generated")
-    assert got[f"{cell}.v"] == model(cell).read_text(), "verilog/ is stale: run python3 -m qs.views.verilog"
+    assert got[f"{any_flop}.v"] == model(any_flop).read_text(), "verilog/ is stale: run python3 -m qs.views.verilog"
+    assert ("endspecify" in got[f"{any_flop}.v"]) == CELLS[any_flop].get("timed", True)
 
 
 def test_specify_from_liberty(cell):

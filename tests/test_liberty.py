@@ -30,18 +30,20 @@ def stale(lib_path, cells):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_tables_from_current_pex(kit, corner):
-    """Every cell of the list (flip-flops too) was characterised from today's extraction."""
-    from qs.cells import NAMES as ALL
+    """Every cell with timing views (flip-flops too) was characterised from today's extraction,
+    and no other cell is in the library."""
+    from qs.cells import TIMED as ALL
     missing = [str(spice.pex_netlist(c)) for c in ALL if not spice.pex_netlist(c).is_file()]
     if missing:
         pytest.fail(f"extracted netlists missing: {missing} (run the pex step first)")
     bad = stale(committed(corner), ALL)
+    assert set(liberty.recorded_provenance(committed(corner))) == set(ALL)
     assert not bad, f"{bad}: characterised from another netlist: run python3 -m qs.views.liberty"
 
 
 def test_stale_netlist_caught(kit):
     """A library whose header records another netlist for one cell is reported stale."""
-    from qs.cells import NAMES as ALL
+    from qs.cells import TIMED as ALL
     src = committed("typ")
     cell = ALL[-1]
     have = liberty.recorded_provenance(src)[cell]

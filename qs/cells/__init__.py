@@ -58,11 +58,16 @@ CELLS["qs_saffr_1"] = dict(
     inputs=[("D", "D_N")], scan=None, clock="CLK", reset="RESET_B",
     outputs=("Q", "Q_N"), inner=("A1", "A2", "T"), nodes=SAFF_NODES, pairs=SAFF_PAIRS,
 )
-CELLS["qs_saffsc_1"] = dict(CELLS["qs_saffr_1"], scan=("SE", ("SI", "SI_N")))
+# timed: False for a cell whose extracted netlist does not capture right at every point of
+# the energy bench: it gets no Liberty group (no timing can be stated for it) and its
+# Verilog model has no specify block; tests/test_flop_energy.py keeps the flag true to the
+# bench and UNMET.md lists the miss.
+CELLS["qs_saffsc_1"] = dict(CELLS["qs_saffr_1"], scan=("SE", ("SI", "SI_N")), timed=False)
 
 NAMES = list(CELLS)
 GATES = [n for n in NAMES if CELLS[n]["family"] == "sabl"]     # SABL gates
 FLOPS = [n for n in NAMES if CELLS[n]["family"] == "saff"]     # flip-flops
+TIMED = [n for n in NAMES if CELLS[n].get("timed", True)]      # cells in the Liberty libraries
 
 
 def pins(name):

@@ -53,7 +53,7 @@ from pathlib import Path
 import numpy as np
 
 from qs import paths
-from qs.cells import CELLS, FLOPS, GATES
+from qs.cells import CELLS, FLOPS, GATES, TIMED
 from qs.signoff import spice
 
 # Table axes: subsets of the kit's sg13g2_stdcell index_1/index_2 (x1 cells).
@@ -812,8 +812,9 @@ def write_all(source="pex", out_dir=None, workers=None):
     from qs.views import liberty_flop       # it imports this module
     corners = tuple(spice.CORNERS)
     chars = _kept(GATES, source, ("liberty.py",), characterise_all, corners, source, GATES, workers)
-    flops = _kept(FLOPS, source, ("liberty.py", "liberty_flop.py"), liberty_flop.characterise_all,
-                  corners, source, FLOPS, workers)
+    timed = [f for f in FLOPS if f in TIMED]
+    flops = _kept(timed, source, ("liberty.py", "liberty_flop.py"), liberty_flop.characterise_all,
+                  corners, source, timed, workers)
     for corner in corners:
         chars[corner].update(flops[corner])
     return _write(chars, source, out_dir)

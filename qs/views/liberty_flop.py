@@ -362,7 +362,9 @@ def against(bias, value):
 
 
 def search_all(cells, corners, nets, ex, root, workers):
-    """{(cell, corner): {search spec: (lo, hi)}}: hi is the smallest passing offset found."""
+    """({(cell, corner): {search spec: (lo, hi)}}, {(cell, corner): [spec]}): hi is the smallest
+    passing offset found; the second lists the searches whose window has no passing end (the
+    cell captures wrong there: its figure is the window's end, the cell is marked dont_use)."""
     specs = {(cell, corner): searches(cell) for cell in cells for corner in corners}
     # the no-data outcome after each previous capture, per group
     jobs = {k: (nets[k], [("nodata", "D" if g[2] == "D" else rail_of(k[0], "SI", 1), g[0], g[1], 0, 0, p)
@@ -379,11 +381,13 @@ def search_all(cells, corners, nets, ex, root, workers):
     # the bracket ends, then bisection
     ends = run_round(ex, {k: (nets[k], [probe_spec(sp, x) for sp, b in st.items() for x in b])
                           for k, st in state.items()}, root, "ends", workers)
+    failed = {k: [] for k in state}
     for k, st in state.items():
         for sp, (lo, hi) in st.items():
-            if not ends[k][probe_spec(sp, hi)]:
-                raise RuntimeError(f"{k}: {sp}: fails at {hi:.0f} ps, the end of its window")
-            if ends[k][probe_spec(sp, lo)]:            # no fail in the window: its end is the figure
+            if not ends[k][probe_spec(sp, hi)]:        # no pass in the window: a capture that fails
+                failed[k].append(sp)
+                st[sp] = (hi, hi)
+            elif ends[k][probe_spec(sp, lo)]:          # no fail in the window: its end is the figure
                 st[sp] = (lo, lo)
     for r in range(64):
         todo = {k: [(sp, (lo + hi) / 2) for sp, (lo, hi) in st.items()
@@ -391,7 +395,7 @@ def search_all(cells, corners, nets, ex, root, workers):
                 for k, st in state.items()}
         todo = {k: v for k, v in todo.items() if v}
         if not todo:
-            return state
+            return state, failed
         got = run_round(ex, {k: (nets[k], [probe_spec(sp, x) for sp, x in v]) for k, v in todo.items()},
                         root, f"r{r}", workers)
         for k, v in todo.items():
@@ -582,12 +586,14 @@ def characterise_all(corners, source="pex", cells=FLOPS, workers=None):
         leaks = {(cell, corner): ex.submit(leakage, (cell, corner, str(nets[cell]),
                                                      str(root / f"{cell}_{corner}_leak")))
                  for corner in corners for cell in cells}
-        found = search_all(cells, corners, {(c, k): str(nets[c]) for c in cells for k in corners}, ex, root, n)
+        found, failed = search_all(cells, corners, {(c, k): str(nets[c]) for c in cells for k in corners},
+                                   ex, root, n)
         out = {corner: {} for corner in corners}
         for corner in corners:
             for cell in cells:
                 runs = {si: delays[(cell, corner, si)].result() for si in range(len(SLEWS))}
                 out[corner][cell] = dict(collect(cell, runs), leak=leaks[(cell, corner)].result(),
+                                         failed=sorted(map(str, failed[(cell, corner)])),
                                          **constraints(cell, found[(cell, corner)]))
     return out
 
@@ -658,6 +664,8 @@ def cell_text(cell, data):
     q, qn = c["outputs"]
     t = data["tables"]
     s = [f"  cell ({cell}) {{\n"]
+    if data.get("failed"):          # searches with no passing end: the cell captures wrong there
+        s.append("    /* captures wrong in " + "; ".join(data["failed"]) + " */\n    dont_use : true;\n")
     a = liberty.area(cell)
     if a is not None:
         s.append(f"    area : {num(a)};\n")

@@ -175,8 +175,11 @@ def flop_text(cell, lib):
           f"    if (!{rst}) slave = 1'b0;",
           f"    else if (!{clk}) slave = master;",
           f"  assign {q} = {clk} & slave;      // both outputs 0 while {clk} is low (precharge)",
-          f"  assign {q_n} = {clk} & !slave;",
-          "  specify",
+          f"  assign {q_n} = {clk} & !slave;"]
+    if not flop_in_library(lib, cell):          # not timed (qs.cells: timed): function only
+        return "\n".join(s + [f"  // no specify block: {cell} is not in the libraries (UNMET.md)",
+                               "endmodule", ""])
+    s += ["  specify",
           f"    // Liberty values; delays [slew {liberty.SLEWS[SLEW_I]} ns][load {liberty.LOADS[LOAD_I]} pF], "
           f"checks [pin slew][{clk} slew] nearest {liberty.SLEWS[SLEW_I]} ns"]
     lines = [f"    {stmt.format(*(ns(v) for v, _ in vals))}  // {', '.join(ref for _, ref in vals)}"
@@ -189,12 +192,12 @@ def flop_text(cell, lib):
 
 
 def write_all(out_dir=None, lib_dir=None):
-    """Models of every gate and of every flip-flop the typical library holds."""
+    """Models of every gate and flip-flop (a flip-flop the typical library lacks: function only)."""
     lib = liberty.read(liberty.lib_path(CORNER, lib_dir))
     out_dir = Path(out_dir or paths.VERILOG)
     out_dir.mkdir(parents=True, exist_ok=True)
     res = []
-    for cell in GATES + [f for f in FLOPS if flop_in_library(lib, f)]:
+    for cell in GATES + FLOPS:
         p = out_dir / f"{cell}.v"
         p.write_text((flop_text if cell in FLOPS else text)(cell, lib))
         res.append(p)
