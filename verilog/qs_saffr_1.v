@@ -17,19 +17,19 @@ module qs_saffr_1 (D, D_N, CLK, RESET_B, Q, Q_N);
   assign Q_N = CLK & !slave;
   specify
     // Liberty values; delays [slew 0.0966 ns][load 0.0234 pF], checks [pin slew][CLK slew] nearest 0.0966 ns
-    (CLK => Q) = (0.399, 0.327);  // CLK->Q rising_edge cell_rise[1][1], CLK->Q falling_edge cell_fall[1][1]
-    (CLK => Q_N) = (0.398, 0.317);  // CLK->Q_N rising_edge cell_rise[1][1], CLK->Q_N falling_edge cell_fall[1][1]
-    (RESET_B => Q) = 0.432;  // RESET_B->Q clear cell_fall[1][1]
-    (RESET_B => Q_N) = 0.696;  // RESET_B->Q_N clear cell_rise[1][1]
+    (CLK => Q) = (0.408, 0.332);  // CLK->Q rising_edge cell_rise[1][1], CLK->Q falling_edge cell_fall[1][1]
+    (CLK => Q_N) = (0.412, 0.327);  // CLK->Q_N rising_edge cell_rise[1][1], CLK->Q_N falling_edge cell_fall[1][1]
+    (RESET_B => Q) = 0.440;  // RESET_B->Q clear cell_fall[1][1]
+    (RESET_B => Q_N) = 0.714;  // RESET_B->Q_N clear cell_rise[1][1]
 `ifndef __ICARUS__  // Icarus does not apply timing checks (it warns); other simulators do
-    $setuphold(negedge CLK, posedge D, -0.631, 0.291);  // CLK->D setup_falling rise_constraint[0][0], CLK->D hold_falling rise_constraint[0][0]
-    $setuphold(negedge CLK, negedge D, -0.153, -0.631);  // CLK->D setup_falling fall_constraint[0][0], CLK->D hold_falling fall_constraint[0][0]
-    $setuphold(negedge CLK, posedge D_N, -0.099, 0.207);  // CLK->D_N setup_falling rise_constraint[0][0], CLK->D_N hold_falling rise_constraint[0][0]
-    $setuphold(negedge CLK, negedge D_N, -0.249, 0.039);  // CLK->D_N setup_falling fall_constraint[0][0], CLK->D_N hold_falling fall_constraint[0][0]
-    $recrem(posedge RESET_B, negedge CLK, 0.106, -0.631);  // CLK->RESET_B recovery_falling rise_constraint[0][0], CLK->RESET_B removal_falling rise_constraint[0][0]
-    $width(posedge CLK, 0.621);  // CLK min_pulse_width_high
-    $width(negedge CLK, 0.424);  // CLK min_pulse_width_low
-    $width(negedge RESET_B, 0.271);  // RESET_B min_pulse_width_low
+    $setuphold(negedge CLK, posedge D, -0.631, 0.295);  // CLK->D setup_falling rise_constraint[0][0], CLK->D hold_falling rise_constraint[0][0]
+    $setuphold(negedge CLK, negedge D, -0.170, -0.631);  // CLK->D setup_falling fall_constraint[0][0], CLK->D hold_falling fall_constraint[0][0]
+    $setuphold(negedge CLK, posedge D_N, -0.136, 0.248);  // CLK->D_N setup_falling rise_constraint[0][0], CLK->D_N hold_falling rise_constraint[0][0]
+    $setuphold(negedge CLK, negedge D_N, -0.227, -0.447);  // CLK->D_N setup_falling fall_constraint[0][0], CLK->D_N hold_falling fall_constraint[0][0]
+    $recrem(posedge RESET_B, negedge CLK, 0.116, -0.631);  // CLK->RESET_B recovery_falling rise_constraint[0][0], CLK->RESET_B removal_falling rise_constraint[0][0]
+    $width(posedge CLK, 0.650);  // CLK min_pulse_width_high
+    $width(negedge CLK, 0.439);  // CLK min_pulse_width_low
+    $width(negedge RESET_B, 0.243);  // RESET_B min_pulse_width_low
 `endif
   endspecify
 endmodule

@@ -17,27 +17,5 @@ module qs_saffsc_1 (D, D_N, SE, SI, SI_N, CLK, RESET_B, Q, Q_N);
     else if (!CLK) slave = master;
   assign Q = CLK & slave;      // both outputs 0 while CLK is low (precharge)
   assign Q_N = CLK & !slave;
-  specify
-    // Liberty values; delays [slew 0.0966 ns][load 0.0234 pF], checks [pin slew][CLK slew] nearest 0.0966 ns
-    (CLK => Q) = (0.235, 0.205);  // CLK->Q rising_edge cell_rise[1][1], CLK->Q falling_edge cell_fall[1][1]
-    (CLK => Q_N) = (0.235, 0.206);  // CLK->Q_N rising_edge cell_rise[1][1], CLK->Q_N falling_edge cell_fall[1][1]
-    (RESET_B => Q) = 0.259;  // RESET_B->Q clear cell_fall[1][1]
-    (RESET_B => Q_N) = 0.391;  // RESET_B->Q_N clear cell_rise[1][1]
-`ifndef __ICARUS__  // Icarus does not apply timing checks (it warns); other simulators do
-    $setuphold(negedge CLK, posedge D, -0.099, 0.069);  // CLK->D setup_falling rise_constraint[0][0], CLK->D hold_falling rise_constraint[0][0]
-    $setuphold(negedge CLK, negedge D, -0.173, -0.271);  // CLK->D setup_falling fall_constraint[0][0], CLK->D hold_falling fall_constraint[0][0]
-    $setuphold(negedge CLK, posedge D_N, -0.104, 0.071);  // CLK->D_N setup_falling rise_constraint[0][0], CLK->D_N hold_falling rise_constraint[0][0]
-    $setuphold(negedge CLK, negedge D_N, -0.170, -0.360);  // CLK->D_N setup_falling fall_constraint[0][0], CLK->D_N hold_falling fall_constraint[0][0]
-    $setuphold(negedge CLK, posedge SE, -0.044, 0.054);  // CLK->SE setup_falling rise_constraint[0][0], CLK->SE hold_falling rise_constraint[0][0]
-    $setuphold(negedge CLK, negedge SE, -0.037, 0.047);  // CLK->SE setup_falling fall_constraint[0][0], CLK->SE hold_falling fall_constraint[0][0]
-    $setuphold(negedge CLK, posedge SI, -0.099, 0.069);  // CLK->SI setup_falling rise_constraint[0][0], CLK->SI hold_falling rise_constraint[0][0]
-    $setuphold(negedge CLK, negedge SI, -0.173, -0.271);  // CLK->SI setup_falling fall_constraint[0][0], CLK->SI hold_falling fall_constraint[0][0]
-    $setuphold(negedge CLK, posedge SI_N, -0.104, 0.071);  // CLK->SI_N setup_falling rise_constraint[0][0], CLK->SI_N hold_falling rise_constraint[0][0]
-    $setuphold(negedge CLK, negedge SI_N, -0.170, -0.360);  // CLK->SI_N setup_falling fall_constraint[0][0], CLK->SI_N hold_falling fall_constraint[0][0]
-    $recrem(posedge RESET_B, negedge CLK, 0.094, -0.091);  // CLK->RESET_B recovery_falling rise_constraint[0][0], CLK->RESET_B removal_falling rise_constraint[0][0]
-    $width(posedge CLK, 0.446);  // CLK min_pulse_width_high
-    $width(negedge CLK, 0.274);  // CLK min_pulse_width_low
-    $width(negedge RESET_B, 0.103);  // RESET_B min_pulse_width_low
-`endif
-  endspecify
+  // no specify block: qs_saffsc_1 is not in the libraries (UNMET.md)
 endmodule

@@ -247,6 +247,8 @@ def probe_window(kind, cs, ds):
     if kind.startswith("mpw_reset"):
         return rd, SETTLE
     w = WINDOW_PS + (rc + rd) / 2
+    if kind.startswith("hold"):     # up to the end of the CLK low phase (less a ramp): at slow the
+        return -w, SETTLE + rc + 2 * rd     # master is disturbed by a rail rising 631 ps after the fall
     return -w, w
 
 

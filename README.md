@@ -124,8 +124,21 @@ found by bisection on the extracted netlist after the previous capture that
 is worst for the search (the master keeps a trace of the cycle before);
 `recovery_falling` / `removal_falling` of RESET_B; minimum pulse widths of
 CLK high and low and of RESET_B low. A search that finds no failure inside
-its window (+-600 ps and half the two ramps) gives the window's end, the
-safe side. Every entry type is measured again at three points by an
+its window (+-600 ps and half the two ramps; a hold up to the end of the CLK
+low phase) gives the window's end, the safe side; a search that finds no
+pass there (the cell captures wrong) is named in the cell group, which is
+then `dont_use`. Setup + hold windows may be negative: the master keeps a
+trace of the rail that was high in the CLK high phase.
+
+qs_saffsc_1 has no timing views yet (no Liberty group; its Verilog model is
+the function without a specify block): its extracted netlist captures wrong
+in functional mode (the SI pair's common source TS, charged while CLK is
+low, and the SI rails' coupling into A1 / A2 bias the sense amplifier; its
+M / MN differ by 17 %). `qs.cells` marks it `timed=False`, a test keeps that
+flag true to the energy bench, and UNMET.md lists the miss. The next step is
+its placement: a select device on the A side of each input pair (tried on
+the extracted netlist: no wrong capture at typ, still wrong at slow) and
+complementary wiring of equal length. Every entry type is measured again at three points by an
 independent bench (`python3 -m qs.signoff.arc_flop`, reports/arc_flop.md).
 
 ## Equalised SABL: what the extracted cells show
