@@ -136,7 +136,7 @@ def test_factor_two_caught(measured, spec):
     exempt = []
     for key in BASE:
         f = fr.figures(ref)
-        if f.get(key) is None:
+        if f.get(key) is None or f[key] != f[key]:       # not stated (nan: no clk->Q where a capture is wrong)
             continue
         if abs(f[key]) <= 2 * fr.tolerance(key, f):
             exempt.append(key)
@@ -158,6 +158,9 @@ def test_swapped_edges_caught(measured, spec):
     reference's fall (the unswapped pair must still agree), so the swap is a real one."""
     ours, ref = copy.deepcopy(measured[spec]), copy.deepcopy(stored(spec))
     rise, fall = ref["delay_rise_ps"], ref["delay_fall_ps"]
+    if rise != rise or fall != fall:        # no clk->Q stated (a wrong capture): neither bench has one
+        assert all(r[k] != r[k] for r in (ours, ref) for k in ("delay_rise_ps", "delay_fall_ps"))
+        return
     if abs(rise - fall) <= 2 * fr.tolerance("delay_rise_ps", fr.figures(ref)):
         offset = 1.04 * fall - rise
         for r in (ours, ref):

@@ -366,6 +366,7 @@ def _max(x):
 
 def summarise(cell, net, corner, mhz, part, source):
     rows = part["rows"]
+    wrong = any(r["captured"] != r["expected"] for r in rows)
     e = np.array([r["E_fJ"] for r in rows])
     ec = np.array([r["Eclk_fJ"] for r in rows])
     spread = {}
@@ -389,8 +390,9 @@ def summarise(cell, net, corner, mhz, part, source):
         Eclk_mean_fJ=float(ec.mean()), E_total_fJ=float(e.mean() + ec.mean()),
         E_random_fJ=pattern["random"]["E_fJ"],
         E_random_total_fJ=pattern["random"]["E_fJ"] + pattern["random"]["Eclk_fJ"],
-        delay_rise_ps=_max([r["delay_ps"] for r in rows if r["edge"] == "rise"]),
-        delay_fall_ps=_max([r["delay_ps"] for r in rows if r["edge"] == "fall"]),
+        # a clk->Q only where every capture is right (a wrong one makes the edges ill-defined)
+        delay_rise_ps=_max([r["delay_ps"] for r in rows if r["edge"] == "rise"]) if not wrong else math.nan,
+        delay_fall_ps=_max([r["delay_ps"] for r in rows if r["edge"] == "fall"]) if not wrong else math.nan,
         inner_spread_mV=spread, inner_spread_max_mV=max(spread.values()) if spread else None,
         width_um=w, height_um=h, area_um2=a, errors=part["errors"],
     )

@@ -266,7 +266,7 @@ def measure_run(job):
             errors.append(f"{where}: shows {shown} after capturing {seq[k][0]}")
         if edge and not 0 < delay < half:
             errors.append(f"{where}: clk->Q {edge} {delay} s outside the high phase")
-        row.update(captured=shown, edge=edge, delay_ps=delay * 1e12 if edge else None)
+        row.update(captured=shown, right=shown == seq[k][0], edge=edge, delay_ps=delay * 1e12 if edge else None)
         rows.append(row)
     return dict(rows=rows, errors=errors, run_s=time.monotonic() - start)
 
@@ -300,9 +300,10 @@ def summarise(cell, corner, mhz, net, run):
         res[f"E_{p}_fJ"] = statistics.fmean(r["E_fJ"] for r in mine)
         if p == "random":
             res["E_random_total_fJ"] = res["E_random_fJ"] + statistics.fmean(r["Eclk_fJ"] for r in mine)
-    for edge in ("rise", "fall"):
+    wrong = not all(r["right"] for r in rows)
+    for edge in ("rise", "fall"):             # a clk->Q only where every capture is right
         x = [r["delay_ps"] for r in rows if r["edge"] == edge]
-        res[f"delay_{edge}_ps"] = max(x) if x else math.nan
+        res[f"delay_{edge}_ps"] = max(x) if x and not wrong else math.nan
     spreads = []
     for n in inner_nodes(cell, net):
         by_held = {}

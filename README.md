@@ -72,9 +72,9 @@ convention is stated at the top of qs/signoff/balance.py).
 <!-- flop-table -->
 | cell | W x H (um) | area (um2) | E/cycle from VDD, mean [min..max] (fJ) | E CLK pin (fJ) | E random data, VDD + CLK (fJ) | NED | NSD | clk->Q rise / fall (ps) |
 |---|---|---|---|---|---|---|---|---|
-| qs_saffr_1 | 8.64 x 7.56 | 65.3 | 67.69 [66.61..69.33] | 4.31 | 71.63 | 0.0392 | 0.0172 | 262 / 279 |
+| qs_saffr_1 | 8.64 x 7.56 | 65.3 | 65.78 [65.04..66.61] | 4.12 | 69.86 | 0.0236 | 0.0082 | 289 / 291 |
 | sg13g2_dfrbp_1 | 13.92 x 3.78 | 52.6 | 50.44 [26.93..74.73] | 1.89 | 52.25 | 0.6397 | 0.3611 | 219 / 212 |
-| qs_saffsc_1 | not measured |
+| qs_saffsc_1 | 11.04 x 7.56 | 83.5 | 85.61 [81.99..93.33] | 5.97 | 89.51 | 0.1215 | 0.0429 | nan / nan |
 | sg13g2_sdfbbp_1 | 16.80 x 3.78 | 63.5 | 53.31 [27.33..82.30] | 2.10 | 55.06 | 0.6679 | 0.3924 | 366 / 312 |
 <!-- /flop-table -->
 
