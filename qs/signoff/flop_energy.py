@@ -574,7 +574,7 @@ def readme_table(results=None):
         size = f"{r['width_um']:.2f} x {r['height_um']:.2f}" if r["width_um"] else "n/a"
         lines.append(f"| {c} | {size} | {_f(r['area_um2'], '.1f')} | {energy_cell(r)} "
                      f"| {r['Eclk_mean_fJ']:.2f} | {r['E_random_total_fJ']:.2f} | {r['ned']:.4f} "
-                     f"| {r['nsd']:.4f} | {r['delay_rise_ps']:.0f} / {r['delay_fall_ps']:.0f} |")
+                     f"| {r['nsd']:.4f} | {_f(r['delay_rise_ps'], '.0f')} / {_f(r['delay_fall_ps'], '.0f')} |")
     return "\n".join(lines)
 
 

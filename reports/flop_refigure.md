@@ -2,7 +2,7 @@
 
 qs/signoff/flop_refigure.py: one ngspice run per cell, corner and frequency, PULSE sources, figures by ngspice (integ() vectors, `meas` FIND, TRIG/TARG, MAX), statistics of its own, area from the drawn boundaries. Conditions as qs/signoff/flop_energy.py. Tolerance: 2 % of the reference figure, at least 0.03 fJ (energies, energy shape), 2 mV (inner spread); NED and NSD as the module docstring says. ratio = |difference| / tolerance (fails above 1).
 
-Bench: 16 ngspice runs, 268 s of runs.
+Bench: 16 ngspice runs, 220 s of runs.
 
 ## Worst agreement per figure, against the stored results
 
@@ -18,8 +18,8 @@ Bench: 16 ngspice runs, 268 s of runs.
 | E random data, VDD + CLK (fJ) | 0.00 | 69.86 | 69.87 | +0.00505 | 1.4 | qs_saffr_1 typ 100 MHz |
 | NED | 0.18 | 0.03534 | 0.03554 | +0.0002 | 0.00109 | qs_saffr_1 slow 100 MHz |
 | NSD | 0.10 | 0.01115 | 0.0112 | +5.57e-05 | 0.000558 | qs_saffr_1 slow 100 MHz |
-| clk->Q rise (ps) | 12.93 | 271.1 | 341.1 | +70.1 | 5.42 | qs_saffsc_1 typ 500 MHz |
-| clk->Q fall (ps) | inf | n/a | 326.7 | n/a | n/a | qs_saffsc_1 typ 100 MHz |
+| clk->Q rise (ps) | 0.01 | 578.4 | 578.5 | +0.0932 | 11.6 | sg13g2_sdfbbp_1 slow 100 MHz |
+| clk->Q fall (ps) | 0.01 | 457.7 | 457.6 | -0.0525 | 9.15 | qs_saffr_1 slow 500 MHz |
 | inner spread (mV) | 0.13 | 2.849 | 2.583 | -0.266 | 2 | qs_saffr_1 slow 100 MHz |
 | area (um2) | 0.00 | 83.46 | 83.46 | +2.84e-14 | 1.67 | qs_saffsc_1 slow 500 MHz |
 | E const0 (fJ) | 0.01 | 23.17 | 23.16 | -0.00628 | 0.463 | sg13g2_sdfbbp_1 slow 500 MHz |
@@ -34,21 +34,22 @@ Bench: 16 ngspice runs, 268 s of runs.
 |---|---|---|
 | qs_saffr_1 typ 100 MHz vs build/flop_energy | agrees | 0.17 (E_min_below_mean_fJ) |
 | qs_saffr_1 typ 100 MHz vs reports/flop_energy.md | agrees | 0.19 (E_min_below_mean_fJ) |
-| qs_saffr_1 typ 100 MHz vs README | DISAGREES: E_mean_fJ, E_min_fJ, E_max_fJ, E_max_above_mean_fJ, E_min_below_mean_fJ, Eclk_mean_fJ, E_random_total_fJ, ned, nsd, delay_rise_ps, delay_fall_ps | 18.39 (nsd) |
+| qs_saffr_1 typ 100 MHz vs README | agrees | 0.19 (E_min_below_mean_fJ) |
 | qs_saffr_1 typ 500 MHz vs build/flop_energy | agrees | 0.35 (E_max_above_mean_fJ) |
 | qs_saffr_1 typ 500 MHz vs reports/flop_energy.md | agrees | 0.31 (E_max_above_mean_fJ) |
 | qs_saffr_1 slow 100 MHz vs build/flop_energy | agrees | 0.35 (E_max_above_mean_fJ) |
 | qs_saffr_1 slow 100 MHz vs reports/flop_energy.md | agrees | 0.24 (E_max_above_mean_fJ) |
 | qs_saffr_1 slow 500 MHz vs build/flop_energy | agrees | 0.04 (nsd) |
 | qs_saffr_1 slow 500 MHz vs reports/flop_energy.md | agrees | 0.07 (E_min_below_mean_fJ) |
-| qs_saffsc_1 typ 100 MHz vs build/flop_energy | DISAGREES: delay_fall_ps | 0.15 (ned) |
-| qs_saffsc_1 typ 100 MHz vs reports/flop_energy.md | DISAGREES: delay_fall_ps | 0.15 (ned) |
-| qs_saffsc_1 typ 500 MHz vs build/flop_energy | DISAGREES: delay_rise_ps | 12.93 (delay_rise_ps) |
-| qs_saffsc_1 typ 500 MHz vs reports/flop_energy.md | DISAGREES: delay_rise_ps | 12.80 (delay_rise_ps) |
+| qs_saffsc_1 typ 100 MHz vs build/flop_energy | agrees | 0.15 (ned) |
+| qs_saffsc_1 typ 100 MHz vs reports/flop_energy.md | agrees | 0.15 (ned) |
+| qs_saffsc_1 typ 100 MHz vs README | agrees | 0.15 (ned) |
+| qs_saffsc_1 typ 500 MHz vs build/flop_energy | agrees | 0.04 (ned) |
+| qs_saffsc_1 typ 500 MHz vs reports/flop_energy.md | agrees | 0.04 (ned) |
 | qs_saffsc_1 slow 100 MHz vs build/flop_energy | agrees | 0.19 (E_max_above_mean_fJ) |
 | qs_saffsc_1 slow 100 MHz vs reports/flop_energy.md | agrees | 0.09 (E_max_above_mean_fJ) |
-| qs_saffsc_1 slow 500 MHz vs build/flop_energy | DISAGREES: delay_fall_ps | 19.52 (delay_fall_ps) |
-| qs_saffsc_1 slow 500 MHz vs reports/flop_energy.md | DISAGREES: delay_fall_ps | 19.42 (delay_fall_ps) |
+| qs_saffsc_1 slow 500 MHz vs build/flop_energy | agrees | 0.03 (E_min_below_mean_fJ) |
+| qs_saffsc_1 slow 500 MHz vs reports/flop_energy.md | agrees | 0.08 (nsd) |
 | sg13g2_dfrbp_1 typ 100 MHz vs build/flop_energy | agrees | 0.05 (Eclk_mean_fJ) |
 | sg13g2_dfrbp_1 typ 100 MHz vs reports/flop_energy.md | agrees | 0.11 (Eclk_mean_fJ) |
 | sg13g2_dfrbp_1 typ 100 MHz vs README | agrees | 0.11 (Eclk_mean_fJ) |
