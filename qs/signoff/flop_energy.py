@@ -366,6 +366,7 @@ def _max(x):
 
 def summarise(cell, net, corner, mhz, part, source):
     rows = part["rows"]
+    wrong = any(r["captured"] != r["expected"] for r in rows)
     e = np.array([r["E_fJ"] for r in rows])
     ec = np.array([r["Eclk_fJ"] for r in rows])
     spread = {}
@@ -389,8 +390,9 @@ def summarise(cell, net, corner, mhz, part, source):
         Eclk_mean_fJ=float(ec.mean()), E_total_fJ=float(e.mean() + ec.mean()),
         E_random_fJ=pattern["random"]["E_fJ"],
         E_random_total_fJ=pattern["random"]["E_fJ"] + pattern["random"]["Eclk_fJ"],
-        delay_rise_ps=_max([r["delay_ps"] for r in rows if r["edge"] == "rise"]),
-        delay_fall_ps=_max([r["delay_ps"] for r in rows if r["edge"] == "fall"]),
+        # a clk->Q only where every capture is right (a wrong one makes the edges ill-defined)
+        delay_rise_ps=_max([r["delay_ps"] for r in rows if r["edge"] == "rise"]) if not wrong else math.nan,
+        delay_fall_ps=_max([r["delay_ps"] for r in rows if r["edge"] == "fall"]) if not wrong else math.nan,
         inner_spread_mV=spread, inner_spread_max_mV=max(spread.values()) if spread else None,
         width_um=w, height_um=h, area_um2=a, errors=part["errors"],
     )
@@ -572,7 +574,7 @@ def readme_table(results=None):
         size = f"{r['width_um']:.2f} x {r['height_um']:.2f}" if r["width_um"] else "n/a"
         lines.append(f"| {c} | {size} | {_f(r['area_um2'], '.1f')} | {energy_cell(r)} "
                      f"| {r['Eclk_mean_fJ']:.2f} | {r['E_random_total_fJ']:.2f} | {r['ned']:.4f} "
-                     f"| {r['nsd']:.4f} | {r['delay_rise_ps']:.0f} / {r['delay_fall_ps']:.0f} |")
+                     f"| {r['nsd']:.4f} | {_f(r['delay_rise_ps'], '.0f')} / {_f(r['delay_fall_ps'], '.0f')} |")
     return "\n".join(lines)
 
 

@@ -72,9 +72,9 @@ convention is stated at the top of qs/signoff/balance.py).
 <!-- flop-table -->
 | cell | W x H (um) | area (um2) | E/cycle from VDD, mean [min..max] (fJ) | E CLK pin (fJ) | E random data, VDD + CLK (fJ) | NED | NSD | clk->Q rise / fall (ps) |
 |---|---|---|---|---|---|---|---|---|
-| qs_saffr_1 | 8.64 x 7.56 | 65.3 | 67.69 [66.61..69.33] | 4.31 | 71.63 | 0.0392 | 0.0172 | 262 / 279 |
+| qs_saffr_1 | 8.64 x 7.56 | 65.3 | 65.78 [65.04..66.61] | 4.12 | 69.86 | 0.0236 | 0.0082 | 289 / 291 |
 | sg13g2_dfrbp_1 | 13.92 x 3.78 | 52.6 | 50.44 [26.93..74.73] | 1.89 | 52.25 | 0.6397 | 0.3611 | 219 / 212 |
-| qs_saffsc_1 | not measured |
+| qs_saffsc_1 | 11.04 x 7.56 | 83.5 | 85.61 [81.99..93.33] | 5.97 | 89.51 | 0.1215 | 0.0429 | n/a / n/a |
 | sg13g2_sdfbbp_1 | 16.80 x 3.78 | 63.5 | 53.31 [27.33..82.30] | 2.10 | 55.06 | 0.6679 | 0.3924 | 366 / 312 |
 <!-- /flop-table -->
 
@@ -124,8 +124,21 @@ found by bisection on the extracted netlist after the previous capture that
 is worst for the search (the master keeps a trace of the cycle before);
 `recovery_falling` / `removal_falling` of RESET_B; minimum pulse widths of
 CLK high and low and of RESET_B low. A search that finds no failure inside
-its window (+-600 ps and half the two ramps) gives the window's end, the
-safe side. Every entry type is measured again at three points by an
+its window (+-600 ps and half the two ramps; a hold up to the end of the CLK
+low phase) gives the window's end, the safe side; a search that finds no
+pass there (the cell captures wrong) is named in the cell group, which is
+then `dont_use`. Setup + hold windows may be negative: the master keeps a
+trace of the rail that was high in the CLK high phase.
+
+qs_saffsc_1 has no timing views yet (no Liberty group; its Verilog model is
+the function without a specify block): its extracted netlist captures wrong
+in functional mode (the SI pair's common source TS, charged while CLK is
+low, and the SI rails' coupling into A1 / A2 bias the sense amplifier; its
+M / MN differ by 17 %). `qs.cells` marks it `timed=False`, a test keeps that
+flag true to the energy bench, and UNMET.md lists the miss. The next step is
+its placement: a select device on the A side of each input pair (tried on
+the extracted netlist: no wrong capture at typ, still wrong at slow) and
+complementary wiring of equal length. Every entry type is measured again at three points by an
 independent bench (`python3 -m qs.signoff.arc_flop`, reports/arc_flop.md).
 
 ## Equalised SABL: what the extracted cells show
