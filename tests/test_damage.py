@@ -5,7 +5,7 @@ A damage that passes its check means the check cannot fail, and fails CI.
 import pytest
 
 from qs import paths
-from qs.cells import CELLS, NAMES
+from qs.cells import CELLS, NAMES, TIMED
 from qs.signoff import damage, drc, flop_function, lvs, memory, pex
 from qs.signoff.function import check_function
 from qs.views import lef, liberty
@@ -112,8 +112,10 @@ def test_lef_pin_moved_caught(cell):
     assert lef.check_lef(moved, gds(cell), cell), "LEF check missed a pin moved off its shape"
 
 
+@pytest.mark.parametrize("timed_cell", TIMED)      # the cells with a Liberty group
 @pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C"])
-def test_liberty_delay_halved_caught(corner, cell):
+def test_liberty_delay_halved_caught(corner, timed_cell):
+    cell = timed_cell
     lib = paths.LIB / f"quiet_slice_{corner}.lib"
     diffs = liberty.compare(lib, damage.liberty_delay_halved(lib, cell))
     assert len(diffs) == 1 and "cell_rise" in diffs[0] and f"cell({cell})" in diffs[0], \

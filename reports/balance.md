@@ -15,7 +15,7 @@ Netlist: `build/pex/qs_and2_sabl_1.spice`
 | Y | 1.761 | 1.188 | 2.948 | Y_N | 0.04 | ok |
 | Y_N | 1.762 | 1.188 | 2.949 | Y | 0.04 | ok |
 
-One ngspice run, 25 terminal measurements, 0.7 s.
+One ngspice run, 25 terminal measurements, 0.8 s.
 
 ## qs_xor2_sabl_1
 
@@ -32,7 +32,7 @@ Netlist: `build/pex/qs_xor2_sabl_1.spice`
 | n1 | 1.660 | 1.384 | 3.044 | n2 | 0.83 | ok |
 | n2 | 1.634 | 1.384 | 3.019 | n1 | 0.83 | ok |
 
-One ngspice run, 27 terminal measurements, 0.8 s.
+One ngspice run, 27 terminal measurements, 1.1 s.
 
 ## qs_and2_sw1_1
 
@@ -47,7 +47,7 @@ Netlist: `build/pex/qs_and2_sw1_1.spice`
 | Y | 2.647 | 1.188 | 3.834 | Y_N | 0.03 | ok |
 | Y_N | 2.648 | 1.188 | 3.835 | Y | 0.03 | ok |
 
-One ngspice run, 25 terminal measurements, 1.0 s.
+One ngspice run, 25 terminal measurements, 0.9 s.
 
 ## qs_xor2_sw1_1
 
@@ -64,7 +64,7 @@ Netlist: `build/pex/qs_xor2_sw1_1.spice`
 | n1 | 5.602 | 3.689 | 9.290 | n2 | 1.21 | ok |
 | n2 | 5.716 | 3.689 | 9.404 | n1 | 1.21 | ok |
 
-One ngspice run, 31 terminal measurements, 1.1 s.
+One ngspice run, 31 terminal measurements, 1.2 s.
 
 ## qs_and2_sw2_1
 
@@ -79,7 +79,7 @@ Netlist: `build/pex/qs_and2_sw2_1.spice`
 | Y | 2.644 | 1.188 | 3.831 | Y_N | 0.03 | ok |
 | Y_N | 2.645 | 1.188 | 3.832 | Y | 0.03 | ok |
 
-One ngspice run, 25 terminal measurements, 0.9 s.
+One ngspice run, 25 terminal measurements, 1.1 s.
 
 ## qs_xor2_sw2_1
 
@@ -96,7 +96,7 @@ Netlist: `build/pex/qs_xor2_sw2_1.spice`
 | n1 | 3.137 | 1.651 | 4.788 | n2 | 0.50 | ok |
 | n2 | 3.113 | 1.651 | 4.764 | n1 | 0.50 | ok |
 
-One ngspice run, 29 terminal measurements, 1.3 s.
+One ngspice run, 29 terminal measurements, 1.2 s.
 
 ## qs_saffr_1
 
@@ -117,7 +117,7 @@ Netlist: `build/pex/qs_saffr_1.spice`
 | Q | 5.891 | 2.214 | 8.105 | Q_N | 5.55 | FAIL |
 | Q_N | 6.367 | 2.214 | 8.581 | Q | 5.55 | FAIL |
 
-One ngspice run, 35 terminal measurements, 1.6 s.
+One ngspice run, 35 terminal measurements, 1.5 s.
 
 ## qs_saffsc_1
 
@@ -138,4 +138,4 @@ Netlist: `build/pex/qs_saffsc_1.spice`
 | Q | 7.325 | 2.214 | 9.539 | Q_N | 16.21 | FAIL |
 | Q_N | 9.171 | 2.214 | 11.385 | Q | 16.21 | FAIL |
 
-One ngspice run, 32 terminal measurements, 1.0 s.
+One ngspice run, 32 terminal measurements, 1.4 s.

@@ -2,7 +2,7 @@
 
 qs/signoff/refigure.py: one ngspice run per (previous, current) pair, PULSE sources, DC start + 2 cycles of the previous value, Gear integration, figures by ngspice `meas` (INTEG, FIND/WHEN, TRIG/TARG), statistics of its own. Conditions as the memory bench: 10 ns period, rails 150 ps after CLK, 5 fF per output. Tolerance: 2 % of the reference figure, with floors (0.03 fJ, 1 ps, 2 mV) where 2 % is below what two benches agree to; energy shape, NED, NSD and the delay percentages are compared as the module docstring says. ratio = |difference| / tolerance (fails above 1).
 
-Bench: 256 ngspice runs, 176 s of runs, 59 s wall on 3 processes.
+Bench: 256 ngspice runs, 489 s of runs, 164 s wall on 3 processes.
 
 ## Worst agreement per figure, against the stored results
 
