@@ -25,11 +25,11 @@ module qs_saffr_1 (D, D_N, CLK, RESET_B, Q, Q_N);
     $setuphold(negedge CLK, posedge D, -0.631, 0.295);  // CLK->D setup_falling rise_constraint[0][0], CLK->D hold_falling rise_constraint[0][0]
     $setuphold(negedge CLK, negedge D, -0.170, -0.631);  // CLK->D setup_falling fall_constraint[0][0], CLK->D hold_falling fall_constraint[0][0]
     $setuphold(negedge CLK, posedge D_N, -0.136, 0.248);  // CLK->D_N setup_falling rise_constraint[0][0], CLK->D_N hold_falling rise_constraint[0][0]
-    $setuphold(negedge CLK, negedge D_N, -0.227, -0.447);  // CLK->D_N setup_falling fall_constraint[0][0], CLK->D_N hold_falling fall_constraint[0][0]
-    $recrem(posedge RESET_B, negedge CLK, 0.116, -0.631);  // CLK->RESET_B recovery_falling rise_constraint[0][0], CLK->RESET_B removal_falling rise_constraint[0][0]
-    $width(posedge CLK, 0.650);  // CLK min_pulse_width_high
-    $width(negedge CLK, 0.439);  // CLK min_pulse_width_low
-    $width(negedge RESET_B, 0.243);  // RESET_B min_pulse_width_low
+    $setuphold(negedge CLK, negedge D_N, -0.227, -0.444);  // CLK->D_N setup_falling fall_constraint[0][0], CLK->D_N hold_falling fall_constraint[0][0]
+    $recrem(posedge RESET_B, negedge CLK, 0.115, -0.621);  // CLK->RESET_B recovery_falling rise_constraint[0][0], CLK->RESET_B removal_falling rise_constraint[0][0]
+    $width(posedge CLK, 0.836);  // CLK min_pulse_width_high
+    $width(negedge CLK, 0.568);  // CLK min_pulse_width_low
+    $width(negedge RESET_B, 0.709);  // RESET_B min_pulse_width_low
 `endif
   endspecify
 endmodule

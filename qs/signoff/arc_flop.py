@@ -648,11 +648,14 @@ def WIDE_LO(rc, rd):
 
 def wide(kind, rc, rd):
     """(lo, hi) of a search without a .lib figure: CLK phases from one ramp to the whole phase,
-    reset pulses up to SETTLE_PROBE, offsets +-(WINDOW + half the ramps)."""
+    reset pulses up to SETTLE_PROBE, offsets +-(WINDOW + half the ramps), a hold up to the end
+    of the CLK low phase less a ramp."""
     if kind in ("mpw_high", "mpw_low"):
         return rc, phase(rc, rd)
     if kind.startswith("mpw_reset"):
         return rd, SETTLE_PROBE
+    if kind.startswith("hold"):      # up to the end of the CLK low phase less a ramp, as the characteriser
+        return -WIDE_LO(rc, rd), SETTLE_PROBE + rc + 2 * rd
     return -WIDE_LO(rc, rd), WIDE_LO(rc, rd)
 
 
@@ -963,7 +966,8 @@ def leak_deck(cell, corner, netlist, whens):
     k = 0
     for when in whens:
         lv = when_levels(when)
-        stored = [lv[q] for q in ("IQ", "Q") if q in lv][:1] or [0, 1]
+        stored = [lv[q] for q in ("IQ", "Q") if q in lv][:1] or ([1] if lv.get(c["reset"]) == 0 else [0, 1])
+        # RESET_B low: the reset clears a stored 1 (the characteriser's state, qs.views.liberty_flop)
         for s in stored:
             edges = reset_release(cell) + clk_edges(cell, cyc, 1) + capture_edges(cell, cyc, 1, s)
             edges += [(t_set, q, 1) for q in pins if lv.get(q) == 1 and q != c["reset"]]

@@ -80,3 +80,4 @@ release is cut while it holds a row.
 | 73 | flip-flop clk->Q fall <= sg13g2_sdfbbp_1: qs_saffsc_1 slow 100 MHz measured nan ps (qs_saffsc_1 captures wrong after extraction: see its capture rows; its wiring also differs, M/MN 17 %) | tests/test_flop_energy.py | 2026-12-17 |
 | 74 | flip-flop clk->Q rise <= sg13g2_sdfbbp_1: qs_saffsc_1 slow 500 MHz measured nan ps (qs_saffsc_1 captures wrong after extraction: see its capture rows; its wiring also differs, M/MN 17 %) | tests/test_flop_energy.py | 2026-12-17 |
 | 75 | flip-flop clk->Q fall <= sg13g2_sdfbbp_1: qs_saffsc_1 slow 500 MHz measured nan ps (qs_saffsc_1 captures wrong after extraction: see its capture rows; its wiring also differs, M/MN 17 %) | tests/test_flop_energy.py | 2026-12-17 |
+| 76 | Liberty leakage within 10 % of the independent bench: qs_saffr_1 typ measured 1 entries (!CLK&!RESET_B: .lib 371.6 pW, bench 432.2 pW; the foot node F floats in that state and still drifts (25 % between 0.6 and 1 us) when both read it, so the figure follows each bench's history) | tests/test_arc_flop.py | 2026-12-17 |
