@@ -17,9 +17,13 @@ ngspice 45, Icarus Verilog and OpenSTA on the PATH:
 Both install the Python packages the project imports (`requirements.txt`:
 klayout, numpy, matplotlib, pytest) first. `.ci/run` calls `make test`, then
 prints UNMET.md and the sign-off summary (cell x step). Pinned to two cores
-(`taskset -c 0,1`) it takes about 33 minutes; each test file starts its
+(`taskset -c 0,1`) it took 41 minutes with the gates alone (the flip-flops'
+figure: UNMET.md); each test file starts its
 independent tool runs (DRC, LVS, damaged copies, simulations) side by side, one
-process per usable core. Without the kit every
+process per usable core. The Liberty files are not characterised again in CI:
+their headers record the sha256 of each extracted netlist they come from, a
+test compares those with today's extraction and characterises the central
+cell again at typ, and the independent benches re-measure every entry type. Without the kit every
 kit-bound test reports `nokit`; in CI (`CI=true`) that is a failure. Every
 package the mission names is served here; no substitute was needed.
 

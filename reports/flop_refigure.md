@@ -2,7 +2,7 @@
 
 qs/signoff/flop_refigure.py: one ngspice run per cell, corner and frequency, PULSE sources, figures by ngspice (integ() vectors, `meas` FIND, TRIG/TARG, MAX), statistics of its own, area from the drawn boundaries. Conditions as qs/signoff/flop_energy.py. Tolerance: 2 % of the reference figure, at least 0.03 fJ (energies, energy shape), 2 mV (inner spread); NED and NSD as the module docstring says. ratio = |difference| / tolerance (fails above 1).
 
-Bench: 16 ngspice runs, 242 s of runs.
+Bench: 16 ngspice runs, 181 s of runs.
 
 ## Worst agreement per figure, against the stored results
 
