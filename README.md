@@ -17,8 +17,8 @@ ngspice 45, Icarus Verilog and OpenSTA on the PATH:
 Both install the Python packages the project imports (`requirements.txt`:
 klayout, numpy, matplotlib, pytest) first. `.ci/run` calls `make test`, then
 prints UNMET.md and the sign-off summary (cell x step). Pinned to two cores
-(`taskset -c 0,1`) it took 41 minutes with the gates alone (the flip-flops'
-figure: UNMET.md); each test file starts its
+(`taskset -c 0,1`) it takes 62 minutes with the flip-flops (37 minutes on six
+cores; the two-core figure is a row of UNMET.md); each test file starts its
 independent tool runs (DRC, LVS, damaged copies, simulations) side by side, one
 process per usable core. The Liberty files are not characterised again in CI:
 their headers record the sha256 of each extracted netlist they come from, a

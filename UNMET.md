@@ -26,7 +26,7 @@ release is cut while it holds a row.
 | 19 | NED <= 0.2 %: qs_and2_sw2_1 slow measured 0.2764 % (the AND/NAND DPDN is not mirror-symmetric: with n1 and n2 precharged to VDD the Y and Y_N discharges move different charge (CLK->Y 571 ps vs CLK->Y_N 533 ps at typ)) | tests/test_memory.py | 2026-12-16 |
 | 20 | CLK->Y vs CLK->Y_N within 5 %: qs_and2_sw2_1 slow measured 7.947 % (the AND/NAND DPDN is not mirror-symmetric: with n1 and n2 precharged to VDD the Y and Y_N discharges move different charge (CLK->Y 571 ps vs CLK->Y_N 533 ps at typ)) | tests/test_memory.py | 2026-12-16 |
 | 21 | delay spread over the 16 pairs <= 5 %: qs_and2_sw2_1 slow measured 14 % (the AND/NAND DPDN is not mirror-symmetric: with n1 and n2 precharged to VDD the Y and Y_N discharges move different charge (CLK->Y 571 ps vs CLK->Y_N 533 ps at typ)) | tests/test_memory.py | 2026-12-16 |
-| 22 | .ci/run pinned to 2 cores <= 40 min measured 41.1 min (clean clones of main on this 8-core host, `taskset -c 0,1`: 32.7 min at b4ffa45, 41.1 min at 941dbdd with 1 min of added tests; Liberty regeneration of six cells is about a third of it) | .ci/run | 2026-12-17 |
+| 22 | .ci/run pinned to 2 cores <= 40 min measured 61.9 min (clean clone of main at 24b4f6f, `taskset -c 0,1`: 61.9 min with both flip-flops (37.4 min on 6 cores); the gate arc bench alone runs about 20 min on two cores, then the gates' step and memory benches and the flip-flop benches (energy, refigure, function, arc_flop) with their DRC and LVS; issue 8 asks for 45 min) | .ci/run | 2026-12-17 |
 | 23 | capacitance balance: qs_saffr_1 M/MN measured 5.365 % (routed wiring of the complementary nets differs; dummy-metal stubs narrow the main pairs) | tests/test_balance.py | 2026-12-17 |
 | 24 | capacitance balance: qs_saffr_1 A1/A2 measured 6.872 % (routed wiring of the complementary nets differs; dummy-metal stubs narrow the main pairs) | tests/test_balance.py | 2026-12-17 |
 | 25 | capacitance balance: qs_saffr_1 C1/C2 measured 5.469 % (routed wiring of the complementary nets differs; dummy-metal stubs narrow the main pairs) | tests/test_balance.py | 2026-12-17 |
